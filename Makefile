@@ -5,17 +5,29 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ppf sf_buffer mixer_core lo_driver ota cmfb tia_fb bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
+DRAWN := ppf mixer_core
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
 # xschem wants a writable ~/.xschem, and CI runs with an empty HOME
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlist irr pytest signoff test clean
+.PHONY: all netlist layout irr pytest signoff test clean
 
 all: netlist
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# Each layout script draws its cell in the working folder and writes CELL.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 build/home/.xschem:
 	mkdir -p $@

@@ -1,5 +1,6 @@
 Arnquad amplifier loop stability
 
+.include ../netlist/arnquad.spice
 .include instruments.spice
 
 * Loop gain by double injection (Middlebrook): a 0 V probe and a 0 A injector at each
@@ -27,6 +28,7 @@ xdrv90 vdd 0 lo90 p90 lo_driver
 xdrv180 vdd 0 lo180 p180 lo_driver
 xdrv270 vdd 0 lo270 p270 lo_driver
 xmix m0 m90 m180 m270 p0 p90 p180 p270 ai_p ai_n aq_p aq_n 0 mixer_core
+xwire r0 r90 r180 r270 m0 m90 m180 m270 p0 p90 p180 p270 ai_p ai_n aq_p aq_n 0 arnquad_wiring
 xbias vdd 0 iref vb vcm vbn vbp vbpc vbnc bias
 
 * I amplifier, opened at the OTA outputs and at the control node

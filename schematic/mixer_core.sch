@@ -349,91 +349,3 @@ C {lab_pin.sym} 750 -240 0 1 {name=l77 sig_type=std_logic lab=VSS}
 T {Minimum L for the lowest R on per unit of gate load.
 20 um in 4 fingers is about 65 ohm at tt with the channel at VCM,
 because the body effect lifts Vt to about 0.79 V.} 0 -20 0 0 0.2 0.2 {}
-T {Wire loads, estimated until the core is drawn. Remove them for LVS.} -100 60 0 0 0.2 0.2 {}
-C {capa.sym} -60 140 0 0 {name=CR0
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -60 110 0 1 {name=l78 sig_type=std_logic lab=R0}
-C {lab_pin.sym} -60 170 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {capa.sym} 30 140 0 0 {name=CR90
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 30 110 0 1 {name=l80 sig_type=std_logic lab=R90}
-C {lab_pin.sym} 30 170 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 140 0 0 {name=CR180
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 120 110 0 1 {name=l82 sig_type=std_logic lab=R180}
-C {lab_pin.sym} 120 170 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {capa.sym} 210 140 0 0 {name=CR270
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 210 110 0 1 {name=l84 sig_type=std_logic lab=R270}
-C {lab_pin.sym} 210 170 0 1 {name=l85 sig_type=std_logic lab=VSS}
-T {RF, coupling capacitor to four drains} -80 190 0 0 0.2 0.2 {}
-C {capa.sym} 400 140 0 0 {name=CP0
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 400 110 0 1 {name=l86 sig_type=std_logic lab=P0}
-C {lab_pin.sym} 400 170 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {capa.sym} 490 140 0 0 {name=CP90
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 490 110 0 1 {name=l88 sig_type=std_logic lab=P90}
-C {lab_pin.sym} 490 170 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {capa.sym} 580 140 0 0 {name=CP180
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 580 110 0 1 {name=l90 sig_type=std_logic lab=P180}
-C {lab_pin.sym} 580 170 0 1 {name=l91 sig_type=std_logic lab=VSS}
-C {capa.sym} 670 140 0 0 {name=CP270
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 670 110 0 1 {name=l92 sig_type=std_logic lab=P270}
-C {lab_pin.sym} 670 170 0 1 {name=l93 sig_type=std_logic lab=VSS}
-T {LO line from its driver to four gates} 380 190 0 0 0.2 0.2 {}
-C {capa.sym} 860 140 0 0 {name=CIP
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 860 110 0 1 {name=l94 sig_type=std_logic lab=IP}
-C {lab_pin.sym} 860 170 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {capa.sym} 950 140 0 0 {name=CIN
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 950 110 0 1 {name=l96 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 950 170 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {capa.sym} 1040 140 0 0 {name=CQP
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1040 110 0 1 {name=l98 sig_type=std_logic lab=QP}
-C {lab_pin.sym} 1040 170 0 1 {name=l99 sig_type=std_logic lab=VSS}
-C {capa.sym} 1130 140 0 0 {name=CQN
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1130 110 0 1 {name=l100 sig_type=std_logic lab=QN}
-C {lab_pin.sym} 1130 170 0 1 {name=l101 sig_type=std_logic lab=VSS}
-T {Amplifier input route} 840 190 0 0 0.2 0.2 {}

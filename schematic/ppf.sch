@@ -360,16 +360,7 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 2980 100 0 0 {name=l119 lab=s3_270}
 C {lab_pin.sym} 2980 160 0 0 {name=l120 lab=VSS}
-C {capa.sym} 3140 130 0 0 {name=CW4_0
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3140 100 0 0 {name=l121 lab=R0}
-C {lab_pin.sym} 3140 160 0 0 {name=l122 lab=VSS}
 T {bottom plate, 2%} 3000 175 0 0 0.2 0.2 {}
-T {wire to the
-follower} 3160 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 400 1 0 {name=R4_90 W=5.73 L=13.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 380 0 0 {name=l123 lab=VSS}
 N 2630 400 3100 400 {lab=R90}
@@ -384,13 +375,6 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 2980 500 0 0 {name=l127 lab=s3_0}
 C {lab_pin.sym} 2980 560 0 0 {name=l128 lab=VSS}
-C {capa.sym} 3140 530 0 0 {name=CW4_90
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3140 500 0 0 {name=l129 lab=R90}
-C {lab_pin.sym} 3140 560 0 0 {name=l130 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2600 800 1 0 {name=R4_180 W=5.73 L=13.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 780 0 0 {name=l131 lab=VSS}
 N 2630 800 3100 800 {lab=R180}
@@ -405,13 +389,6 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 2980 900 0 0 {name=l135 lab=s3_90}
 C {lab_pin.sym} 2980 960 0 0 {name=l136 lab=VSS}
-C {capa.sym} 3140 930 0 0 {name=CW4_180
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3140 900 0 0 {name=l137 lab=R180}
-C {lab_pin.sym} 3140 960 0 0 {name=l138 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2600 1200 1 0 {name=R4_270 W=5.73 L=13.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 1180 0 0 {name=l139 lab=VSS}
 N 2630 1200 3100 1200 {lab=R270}
@@ -426,13 +403,6 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 2980 1300 0 0 {name=l143 lab=s3_180}
 C {lab_pin.sym} 2980 1360 0 0 {name=l144 lab=VSS}
-C {capa.sym} 3140 1330 0 0 {name=CW4_270
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 3140 1300 0 0 {name=l145 lab=R270}
-C {lab_pin.sym} 3140 1360 0 0 {name=l146 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3300 130 0 0 {name=RB0 W=0.69 L=41.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3300 100 0 0 {name=l147 lab=R0}
 C {lab_pin.sym} 3300 160 0 0 {name=l148 lab=VB}
