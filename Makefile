@@ -10,11 +10,12 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
 # xschem wants a writable ~/.xschem, and CI runs with an empty HOME
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout irr pytest signoff test clean
+.PHONY: all netlist layout pictures irr crossed pytest signoff test clean
 
 all: netlist
 
@@ -28,6 +29,12 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# Layout pictures for the documents
+pictures: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
 
 build/home/.xschem:
 	mkdir -p $@
