@@ -5,7 +5,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ppf sf_buffer mixer_core lo_driver ota cmfb tia_fb bias
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
-DRAWN := ppf mixer_core
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -52,10 +52,10 @@ pytest:
 	python3 -m pytest -v tests
 
 # Every configuration, whole
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config -j $(CORES) || exit 1; done
 
-test: netlist pytest signoff
+test: netlist layout pytest signoff
 
 clean:
 	rm -rf build
