@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {RC polyphase filter} -560 -300 0 0 0.6 0.6 {}
+T {MIM bottom plates and wiring come from the extracted layout} -560 -230 0 0 0.3 0.3 {}
 C {ipin.sym} -560 200 0 0 {name=p1 lab=RFP}
 C {ipin.sym} -560 1000 0 0 {name=p2 lab=RFN}
 C {opin.sym} 3100 0 0 0 {name=p3 lab=R0}
@@ -23,22 +24,6 @@ N -200 0 -200 200 {lab=in_p}
 N -200 200 -200 400 {lab=in_p}
 N -200 0 170 0 {lab=in_p}
 N -200 400 170 400 {lab=in_p}
-C {capa.sym} -500 370 0 0 {name=CBINP
-m=1
-value=200f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -500 340 0 0 {name=l10 lab=RFP}
-C {lab_pin.sym} -500 400 0 0 {name=l11 lab=VSS}
-T {CIN bottom plate, 2%} -480 400 0 0 0.2 0.2 {}
-C {capa.sym} -280 370 0 0 {name=CWINP
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -280 340 0 0 {name=l12 lab=in_p}
-C {lab_pin.sym} -280 400 0 0 {name=l13 lab=VSS}
-T {estimated wire} -260 400 0 0 0.2 0.2 {}
 N -560 1000 -430 1000 {lab=RFN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1000 1 0 {name=CINN model=cap_mim_m3_1 W=24.85 L=24.85 MF=8 spiceprefix=X}
 T {10 pF as 8 x 1.25 pF,
@@ -49,22 +34,6 @@ N -200 800 -200 1000 {lab=in_n}
 N -200 1000 -200 1200 {lab=in_n}
 N -200 800 170 800 {lab=in_n}
 N -200 1200 170 1200 {lab=in_n}
-C {capa.sym} -500 1170 0 0 {name=CBINN
-m=1
-value=200f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -500 1140 0 0 {name=l15 lab=RFN}
-C {lab_pin.sym} -500 1200 0 0 {name=l16 lab=VSS}
-T {CIN bottom plate, 2%} -480 1200 0 0 0.2 0.2 {}
-C {capa.sym} -280 1170 0 0 {name=CWINN
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -280 1140 0 0 {name=l17 lab=in_n}
-C {lab_pin.sym} -280 1200 0 0 {name=l18 lab=VSS}
-T {estimated wire} -260 1200 0 0 0.2 0.2 {}
 T {Stage 1, 1210 MHz} 140 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 1 0 {name=R1_0 W=5.73 L=2.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -20 0 0 {name=l19 lab=VSS}
@@ -77,23 +46,6 @@ C {lab_pin.sym} 360 100 0 0 {name=l21 lab=s1_0}
 C {lab_pin.sym} 360 160 0 0 {name=l22 lab=in_n}
 T {0.66 pF for the
 1210 MHz pole} 380 175 0 0 0.2 0.2 {}
-C {capa.sym} 580 130 0 0 {name=CB1_0
-m=1
-value=13.2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 580 100 0 0 {name=l23 lab=in_n}
-C {lab_pin.sym} 580 160 0 0 {name=l24 lab=VSS}
-C {capa.sym} 740 130 0 0 {name=CW1_0
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 740 100 0 0 {name=l25 lab=s1_0}
-C {lab_pin.sym} 740 160 0 0 {name=l26 lab=VSS}
-T {bottom plate, 2%} 600 175 0 0 0.2 0.2 {}
-T {estimated
-wire} 760 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 400 1 0 {name=R1_90 W=5.73 L=2.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 380 0 0 {name=l27 lab=VSS}
 N 230 400 970 400 {lab=s1_90}
@@ -101,20 +53,6 @@ C {lab_pin.sym} 300 400 0 1 {name=l28 lab=s1_90}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 530 0 0 {name=C1_90 model=cap_mim_m3_1 W=18.02 L=18.02 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 500 0 0 {name=l29 lab=s1_90}
 C {lab_pin.sym} 360 560 0 0 {name=l30 lab=in_p}
-C {capa.sym} 580 530 0 0 {name=CB1_90
-m=1
-value=13.2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 580 500 0 0 {name=l31 lab=in_p}
-C {lab_pin.sym} 580 560 0 0 {name=l32 lab=VSS}
-C {capa.sym} 740 530 0 0 {name=CW1_90
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 740 500 0 0 {name=l33 lab=s1_90}
-C {lab_pin.sym} 740 560 0 0 {name=l34 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 800 1 0 {name=R1_180 W=5.73 L=2.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 780 0 0 {name=l35 lab=VSS}
 N 230 800 970 800 {lab=s1_180}
@@ -122,20 +60,6 @@ C {lab_pin.sym} 300 800 0 1 {name=l36 lab=s1_180}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 930 0 0 {name=C1_180 model=cap_mim_m3_1 W=18.02 L=18.02 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 900 0 0 {name=l37 lab=s1_180}
 C {lab_pin.sym} 360 960 0 0 {name=l38 lab=in_p}
-C {capa.sym} 580 930 0 0 {name=CB1_180
-m=1
-value=13.2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 580 900 0 0 {name=l39 lab=in_p}
-C {lab_pin.sym} 580 960 0 0 {name=l40 lab=VSS}
-C {capa.sym} 740 930 0 0 {name=CW1_180
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 740 900 0 0 {name=l41 lab=s1_180}
-C {lab_pin.sym} 740 960 0 0 {name=l42 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 1200 1 0 {name=R1_270 W=5.73 L=2.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1180 0 0 {name=l43 lab=VSS}
 N 230 1200 970 1200 {lab=s1_270}
@@ -143,20 +67,6 @@ C {lab_pin.sym} 300 1200 0 1 {name=l44 lab=s1_270}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 1330 0 0 {name=C1_270 model=cap_mim_m3_1 W=18.02 L=18.02 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 1300 0 0 {name=l45 lab=s1_270}
 C {lab_pin.sym} 360 1360 0 0 {name=l46 lab=in_n}
-C {capa.sym} 580 1330 0 0 {name=CB1_270
-m=1
-value=13.2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 580 1300 0 0 {name=l47 lab=in_n}
-C {lab_pin.sym} 580 1360 0 0 {name=l48 lab=VSS}
-C {capa.sym} 740 1330 0 0 {name=CW1_270
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 740 1300 0 0 {name=l49 lab=s1_270}
-C {lab_pin.sym} 740 1360 0 0 {name=l50 lab=VSS}
 T {Stage 2, 695 MHz} 940 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 0 1 0 {name=R2_0 W=5.73 L=4.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -20 0 0 {name=l51 lab=VSS}
@@ -169,23 +79,6 @@ C {lab_pin.sym} 1160 100 0 0 {name=l53 lab=s2_0}
 C {lab_pin.sym} 1160 160 0 0 {name=l54 lab=s1_270}
 T {0.72 pF for the
 695 MHz pole} 1180 175 0 0 0.2 0.2 {}
-C {capa.sym} 1380 130 0 0 {name=CB2_0
-m=1
-value=14.4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1380 100 0 0 {name=l55 lab=s1_270}
-C {lab_pin.sym} 1380 160 0 0 {name=l56 lab=VSS}
-C {capa.sym} 1540 130 0 0 {name=CW2_0
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1540 100 0 0 {name=l57 lab=s2_0}
-C {lab_pin.sym} 1540 160 0 0 {name=l58 lab=VSS}
-T {bottom plate, 2%} 1400 175 0 0 0.2 0.2 {}
-T {estimated
-wire} 1560 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 400 1 0 {name=R2_90 W=5.73 L=4.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 380 0 0 {name=l59 lab=VSS}
 N 1030 400 1770 400 {lab=s2_90}
@@ -193,20 +86,6 @@ C {lab_pin.sym} 1100 400 0 1 {name=l60 lab=s2_90}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 530 0 0 {name=C2_90 model=cap_mim_m3_1 W=18.82 L=18.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 500 0 0 {name=l61 lab=s2_90}
 C {lab_pin.sym} 1160 560 0 0 {name=l62 lab=s1_0}
-C {capa.sym} 1380 530 0 0 {name=CB2_90
-m=1
-value=14.4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1380 500 0 0 {name=l63 lab=s1_0}
-C {lab_pin.sym} 1380 560 0 0 {name=l64 lab=VSS}
-C {capa.sym} 1540 530 0 0 {name=CW2_90
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1540 500 0 0 {name=l65 lab=s2_90}
-C {lab_pin.sym} 1540 560 0 0 {name=l66 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 800 1 0 {name=R2_180 W=5.73 L=4.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 780 0 0 {name=l67 lab=VSS}
 N 1030 800 1770 800 {lab=s2_180}
@@ -214,20 +93,6 @@ C {lab_pin.sym} 1100 800 0 1 {name=l68 lab=s2_180}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 930 0 0 {name=C2_180 model=cap_mim_m3_1 W=18.82 L=18.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 900 0 0 {name=l69 lab=s2_180}
 C {lab_pin.sym} 1160 960 0 0 {name=l70 lab=s1_90}
-C {capa.sym} 1380 930 0 0 {name=CB2_180
-m=1
-value=14.4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1380 900 0 0 {name=l71 lab=s1_90}
-C {lab_pin.sym} 1380 960 0 0 {name=l72 lab=VSS}
-C {capa.sym} 1540 930 0 0 {name=CW2_180
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1540 900 0 0 {name=l73 lab=s2_180}
-C {lab_pin.sym} 1540 960 0 0 {name=l74 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1000 1200 1 0 {name=R2_270 W=5.73 L=4.37 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1180 0 0 {name=l75 lab=VSS}
 N 1030 1200 1770 1200 {lab=s2_270}
@@ -235,20 +100,6 @@ C {lab_pin.sym} 1100 1200 0 1 {name=l76 lab=s2_270}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 1330 0 0 {name=C2_270 model=cap_mim_m3_1 W=18.82 L=18.82 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 1300 0 0 {name=l77 lab=s2_270}
 C {lab_pin.sym} 1160 1360 0 0 {name=l78 lab=s1_180}
-C {capa.sym} 1380 1330 0 0 {name=CB2_270
-m=1
-value=14.4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1380 1300 0 0 {name=l79 lab=s1_180}
-C {lab_pin.sym} 1380 1360 0 0 {name=l80 lab=VSS}
-C {capa.sym} 1540 1330 0 0 {name=CW2_270
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1540 1300 0 0 {name=l81 lab=s2_270}
-C {lab_pin.sym} 1540 1360 0 0 {name=l82 lab=VSS}
 T {Stage 3, 400 MHz} 1740 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 1 0 {name=R3_0 W=5.73 L=7.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -20 0 0 {name=l83 lab=VSS}
@@ -261,23 +112,6 @@ C {lab_pin.sym} 1960 100 0 0 {name=l85 lab=s3_0}
 C {lab_pin.sym} 1960 160 0 0 {name=l86 lab=s2_270}
 T {0.78 pF for the
 400 MHz pole} 1980 175 0 0 0.2 0.2 {}
-C {capa.sym} 2180 130 0 0 {name=CB3_0
-m=1
-value=15.6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2180 100 0 0 {name=l87 lab=s2_270}
-C {lab_pin.sym} 2180 160 0 0 {name=l88 lab=VSS}
-C {capa.sym} 2340 130 0 0 {name=CW3_0
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2340 100 0 0 {name=l89 lab=s3_0}
-C {lab_pin.sym} 2340 160 0 0 {name=l90 lab=VSS}
-T {bottom plate, 2%} 2200 175 0 0 0.2 0.2 {}
-T {estimated
-wire} 2360 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 400 1 0 {name=R3_90 W=5.73 L=7.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 380 0 0 {name=l91 lab=VSS}
 N 1830 400 2570 400 {lab=s3_90}
@@ -285,20 +119,6 @@ C {lab_pin.sym} 1900 400 0 1 {name=l92 lab=s3_90}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 530 0 0 {name=C3_90 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1960 500 0 0 {name=l93 lab=s3_90}
 C {lab_pin.sym} 1960 560 0 0 {name=l94 lab=s2_0}
-C {capa.sym} 2180 530 0 0 {name=CB3_90
-m=1
-value=15.6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2180 500 0 0 {name=l95 lab=s2_0}
-C {lab_pin.sym} 2180 560 0 0 {name=l96 lab=VSS}
-C {capa.sym} 2340 530 0 0 {name=CW3_90
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2340 500 0 0 {name=l97 lab=s3_90}
-C {lab_pin.sym} 2340 560 0 0 {name=l98 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1800 800 1 0 {name=R3_180 W=5.73 L=7.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 780 0 0 {name=l99 lab=VSS}
 N 1830 800 2570 800 {lab=s3_180}
@@ -306,20 +126,6 @@ C {lab_pin.sym} 1900 800 0 1 {name=l100 lab=s3_180}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 930 0 0 {name=C3_180 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1960 900 0 0 {name=l101 lab=s3_180}
 C {lab_pin.sym} 1960 960 0 0 {name=l102 lab=s2_90}
-C {capa.sym} 2180 930 0 0 {name=CB3_180
-m=1
-value=15.6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2180 900 0 0 {name=l103 lab=s2_90}
-C {lab_pin.sym} 2180 960 0 0 {name=l104 lab=VSS}
-C {capa.sym} 2340 930 0 0 {name=CW3_180
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2340 900 0 0 {name=l105 lab=s3_180}
-C {lab_pin.sym} 2340 960 0 0 {name=l106 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1800 1200 1 0 {name=R3_270 W=5.73 L=7.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1180 0 0 {name=l107 lab=VSS}
 N 1830 1200 2570 1200 {lab=s3_270}
@@ -327,20 +133,6 @@ C {lab_pin.sym} 1900 1200 0 1 {name=l108 lab=s3_270}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 1330 0 0 {name=C3_270 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1960 1300 0 0 {name=l109 lab=s3_270}
 C {lab_pin.sym} 1960 1360 0 0 {name=l110 lab=s2_180}
-C {capa.sym} 2180 1330 0 0 {name=CB3_270
-m=1
-value=15.6f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2180 1300 0 0 {name=l111 lab=s2_180}
-C {lab_pin.sym} 2180 1360 0 0 {name=l112 lab=VSS}
-C {capa.sym} 2340 1330 0 0 {name=CW3_270
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2340 1300 0 0 {name=l113 lab=s3_270}
-C {lab_pin.sym} 2340 1360 0 0 {name=l114 lab=VSS}
 T {Stage 4, 230 MHz} 2540 -300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 0 1 0 {name=R4_0 W=5.73 L=13.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -20 0 0 {name=l115 lab=VSS}
@@ -353,14 +145,6 @@ C {lab_pin.sym} 2760 100 0 0 {name=l117 lab=R0}
 C {lab_pin.sym} 2760 160 0 0 {name=l118 lab=s3_270}
 T {0.84 pF for the
 230 MHz pole} 2780 175 0 0 0.2 0.2 {}
-C {capa.sym} 2980 130 0 0 {name=CB4_0
-m=1
-value=16.8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2980 100 0 0 {name=l119 lab=s3_270}
-C {lab_pin.sym} 2980 160 0 0 {name=l120 lab=VSS}
-T {bottom plate, 2%} 3000 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 400 1 0 {name=R4_90 W=5.73 L=13.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 380 0 0 {name=l123 lab=VSS}
 N 2630 400 3100 400 {lab=R90}
@@ -368,13 +152,6 @@ C {lab_pin.sym} 2700 400 0 1 {name=l124 lab=R90}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 530 0 0 {name=C4_90 model=cap_mim_m3_1 W=20.34 L=20.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2760 500 0 0 {name=l125 lab=R90}
 C {lab_pin.sym} 2760 560 0 0 {name=l126 lab=s3_0}
-C {capa.sym} 2980 530 0 0 {name=CB4_90
-m=1
-value=16.8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2980 500 0 0 {name=l127 lab=s3_0}
-C {lab_pin.sym} 2980 560 0 0 {name=l128 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2600 800 1 0 {name=R4_180 W=5.73 L=13.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 780 0 0 {name=l131 lab=VSS}
 N 2630 800 3100 800 {lab=R180}
@@ -382,13 +159,6 @@ C {lab_pin.sym} 2700 800 0 1 {name=l132 lab=R180}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 930 0 0 {name=C4_180 model=cap_mim_m3_1 W=20.34 L=20.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2760 900 0 0 {name=l133 lab=R180}
 C {lab_pin.sym} 2760 960 0 0 {name=l134 lab=s3_90}
-C {capa.sym} 2980 930 0 0 {name=CB4_180
-m=1
-value=16.8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2980 900 0 0 {name=l135 lab=s3_90}
-C {lab_pin.sym} 2980 960 0 0 {name=l136 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2600 1200 1 0 {name=R4_270 W=5.73 L=13.19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 1180 0 0 {name=l139 lab=VSS}
 N 2630 1200 3100 1200 {lab=R270}
@@ -396,13 +166,6 @@ C {lab_pin.sym} 2700 1200 0 1 {name=l140 lab=R270}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2760 1330 0 0 {name=C4_270 model=cap_mim_m3_1 W=20.34 L=20.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2760 1300 0 0 {name=l141 lab=R270}
 C {lab_pin.sym} 2760 1360 0 0 {name=l142 lab=s3_180}
-C {capa.sym} 2980 1330 0 0 {name=CB4_270
-m=1
-value=16.8f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2980 1300 0 0 {name=l143 lab=s3_180}
-C {lab_pin.sym} 2980 1360 0 0 {name=l144 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 3300 130 0 0 {name=RB0 W=0.69 L=41.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3300 100 0 0 {name=l147 lab=R0}
 C {lab_pin.sym} 3300 160 0 0 {name=l148 lab=VB}

@@ -15,7 +15,6 @@ def main(argv=None):
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--width", type=int, default=800)
-    parser.add_argument("--height", type=int, default=800)
     arguments = parser.parse_args(argv)
 
     if not arguments.gds.is_file():
@@ -35,8 +34,12 @@ def main(argv=None):
     view.max_hier()
     view.zoom_fit()
 
+    # Keep the cell's aspect ratio, within reason
+    box = view.active_cellview().cell.dbbox()
+    height = max(200, min(arguments.width, round(arguments.width * box.height() / box.width())))
+
     arguments.png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(arguments.png), arguments.width, arguments.height)
+    view.save_image(str(arguments.png), arguments.width, height)
 
 
 if __name__ == "__main__":
