@@ -48,6 +48,13 @@ build/schematic/%.spice: schematic/%.sch | build/home/.xschem
 irr: netlist
 	signoff sim signoff/arnquad.toml irr --corner tt --samples 0 --out build/signoff/irr-tt
 
+# Each block's shortest bench at the crossed corners, once, outside CI
+crossed: netlist layout
+	python3 tools/crossed.py signoff/crossed/corners.toml -j $(CORES) \
+	  --run signoff/crossed/arnquad_crossed.toml stability,startup,lo_drive,conversion \
+	  --run signoff/crossed/ppf_crossed.toml rejection \
+	  --run signoff/crossed/mixer_core_crossed.toml ron
+
 pytest:
 	python3 -m pytest -v tests
 
