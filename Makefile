@@ -51,7 +51,8 @@ irr: netlist
 # Each block's shortest bench at the crossed corners, once, outside CI
 crossed: netlist layout
 	python3 tools/crossed.py signoff/crossed/corners.toml -j $(CORES) \
-	  --run signoff/crossed/arnquad_crossed.toml stability,startup,lo_drive,conversion \
+	  --run signoff/crossed/arnquad_crossed.toml conversion flo=433.92e6 \
+	  --run signoff/crossed/arnquad_crossed.toml stability,startup,lo_drive \
 	  --run signoff/crossed/ppf_crossed.toml rejection \
 	  --run signoff/crossed/mixer_core_crossed.toml ron
 

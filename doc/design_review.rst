@@ -100,3 +100,37 @@ built yet, the row says so and the part stands in ``signoff/pending``.
      - The model's transimpedance analysis loads each amplifier input with the mixer's translated
        source impedance at that corner.
      - The model is not built yet; the rule stands in its ``signoff/pending`` row
+   * - 11
+     - The CI budget does not close
+     - At 193 CPU minutes in 26 minutes of wall time, 30 minutes leaves about 29 CPU minutes for the
+       model bench, the block analyses, the extracted core and the planted faults. A fault aimed at
+       the image-rejection row with mismatch alone would rerun 30 transients.
+     - high
+     - Every fault aims at a short row without samples (the planted layout fault at the filter's own
+       row); the drawn cells' configurations run in under a minute each; CPU minutes per bench are
+       measured again on the extracted core; a shorter settling time was tried and refused because
+       the floor of the projection rose by 15 dB (design note on the image-rejection floor).
+     - The README's table of CPU minutes per bench and the wall time of CI
+   * - 12
+     - The planted faults as first described are not caught
+     - Capacitance-only extraction has no wire resistance, so a long wire moves no on-resistance. A
+       filter capacitor 20% off moves the whole-circuit image rejection by 0.4 dB at most, and a
+       patch to a drawn schematic alone fails LVS instead of moving a figure.
+     - medium
+     - The layout fault routes one filter output long (about 23 fF more on R0 alone), which leaves LVS
+       clean and is caught by the filter's own wrong-sequence row (40 dB). The fault that moves a
+       figure of the model belongs with the model and is not built yet.
+     - ``signoff/ppf.toml``: the fault ``long_output`` takes ``ppf_rejection`` from 46.7 to 38.6 dB at
+       tt and 39.2 dB at ss_cold; the model's fault stands in ``signoff/pending``
+   * - 13
+     - The drawn cells lose the wiring between cells
+     - LVS forces the wire-load capacitors out of the two drawn schematics, and extraction keeps only
+       each cell's own wiring. The 30 fF of route on each LO phase net would appear nowhere, and the
+       slow cold gate rise would improve by deletion alone.
+     - medium
+     - The estimates of the wiring between cells sit in ``arnquad_wiring`` in the top cell, equal for
+       each phase (10 fF on each filter output, 20 fF on each follower-to-switch net, 30 fF on each LO
+       phase, 20 fF on each amplifier input). Each drawn cell's extracted wiring is recorded against
+       the estimate it replaced.
+     - ``lo_drive`` at ss_cold reads a gate rise of 110.7 ps on the extracted core against 103.3 ps on
+       the schematic; the drawn cells' design notes hold the extracted ``wiring_fF``

@@ -11,6 +11,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 START = "<!-- crossed table: written by tools/crossed.py -->"
@@ -72,9 +73,11 @@ def printed_figures(text):
     return figures
 
 
-def run_crossing(config, corner, benches, out, cores):
+def run_crossing(config, corner, benches, pins, out):
     command = ["signoff", "sim", str(config), *benches, "--corner", corner["name"],
-               "--at", f"temp={corner['temp']}", "-j", str(cores), "--out", str(out)]
+               "--at", f"temp={corner['temp']}", "-j", "1", "--out", str(out)]
+    for pin in pins:
+        command += ["--at", pin]
     print("running", " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True)
     (out.parent / f"{corner['name']}.log").write_text(result.stdout + result.stderr)
@@ -84,7 +87,20 @@ def run_crossing(config, corner, benches, out, cores):
     return result.stdout
 
 
-def table_rows(config_data, crossing, stdout, values_csv):
+def pinned_away(spec, pins):
+    """True where a pinned parameter takes a row off the values it names."""
+    for pin in pins:
+        name, _, value = pin.partition("=")
+        named = spec.get("at", {}).get(name)
+        if named is None:
+            continue
+        named = named if isinstance(named, list) else [named]
+        if all(abs(float(item) - float(value)) > 1e-9 * abs(float(value)) for item in named):
+            return True
+    return False
+
+
+def table_rows(config_data, crossing, stdout, values_csv, pins):
     specs = {spec["name"]: spec for spec in config_data["spec"]}
     rows = []
     if not values_csv.is_file():
@@ -94,6 +110,8 @@ def table_rows(config_data, crossing, stdout, values_csv):
             spec = specs.get(record["row"])
             if spec is None:
                 raise SystemExit(f"error: row {record['row']} is not in the configuration")
+            if pinned_away(spec, pins):
+                continue
             value = float(record["value"])
             bench = spec["figure"].split(".")[0]
             rows.append((crossing, bench, spec["figure"].split(".", 1)[1] + f" ({record['row']})",
@@ -132,8 +150,8 @@ def write_table(note, rows, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("corners", type=Path, help="the file that holds the crossed corners")
-    parser.add_argument("--run", nargs=2, action="append", required=True, metavar=("CONFIG", "BENCHES"),
-                        help="a configuration and its benches, with commas between them")
+    parser.add_argument("--run", nargs="+", action="append", required=True, metavar="CONFIG BENCHES",
+                        help="a configuration, its benches with commas between them, and any NAME=VALUE to pin")
     parser.add_argument("--only", help="crossed corners to run, with commas between them")
     parser.add_argument("--out", type=Path, default=Path("build/crossed"))
     parser.add_argument("--note", type=Path, default=Path("doc/notes/crossed-corners.md"))
@@ -147,15 +165,20 @@ def main(argv=None):
     if not crossings:
         raise SystemExit("error: no crossed corners to run")
 
-    rows = []
+    # Run every crossing and configuration as its own single-threaded job
+    jobs = []
     for corner in crossings:
+        for index, (config, benches, *pins) in enumerate(arguments.run):
+            out = arguments.out / f"{Path(config).stem}_{index}" / corner["name"]
+            jobs.append((Path(config), corner, benches.split(","), pins, out))
+    with ThreadPoolExecutor(max_workers=arguments.cores) as pool:
+        outputs = list(pool.map(lambda job: run_crossing(*job), jobs))
+
+    rows = []
+    for (config, corner, _, pins, out), stdout in zip(jobs, outputs):
         crossing = f"{corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, " \
                    f"RC {corner.get('res', 'typical')})"
-        for config, benches in arguments.run:
-            config = Path(config)
-            out = arguments.out / config.stem / corner["name"]
-            stdout = run_crossing(config, corner, benches.split(","), out, arguments.cores)
-            rows += table_rows(read_config(config), crossing, stdout, out / "spec" / "values.csv")
+        rows += table_rows(read_config(config), crossing, stdout, out / "spec" / "values.csv", pins)
 
     missed = [row for row in rows if row[-1] == "missed"]
     command = "python3 tools/crossed.py " + " ".join(argv if argv is not None else sys.argv[1:])

@@ -8,3 +8,14 @@ Without mismatch the whole circuit's image rejection sits near the numerical flo
 | `.tran 5p 0.7u 0 10p` (step halved) | 92.555 dB | 105.02 dB | 4.5 min |
 
 Halving the step moved the rejection by 0.02 dB and the floor by 0.04 dB. The floor comes from the empty bins beside +4 MHz, and neither run's figure is within 10 dB of it. The committed step is kept. The figure is still reported as a lower bound, because a numerical error that is coherent with the IF tone would not show in the empty bins.
+
+## Shorter settling
+
+A shorter settling time was tried once to save CI time, with the same bench at tt and no mismatch (`signoff sim signoff/arnquad.toml irr --corner tt --samples 0 --at settle=1e-7`, schematic cells):
+
+| Settling before the 0.5 us window | irr_db | irr_floor_db | gain_db |
+|---|---|---|---|
+| 0.2 us (as committed) | 92.535 dB | 104.98 dB | 14.518 dB |
+| 0.1 us | 89.006 dB | 90.18 dB | 14.741 dB |
+
+At 0.1 us the floor rose by 15 dB, the rejection sat within 2 dB of it, and the gain moved by 0.2 dB, so the start-up residue is still in the window. The 0.2 us settling is kept.
