@@ -245,14 +245,14 @@ C {lab_pin.sym} 1520 -150 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {1/5 of the NMOS cascode} 1480 -100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 50 0 0 {name=RNC
 W=0.35
-L=29.2
+L=35.7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1500 20 0 1 {name=l51 sig_type=std_logic lab=SNC}
 C {lab_pin.sym} 1500 80 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 50 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {0.3 V on the sinks} 1480 100 0 0 0.2 0.2 {}
+T {0.35 V on the sinks\nand their resistors} 1480 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1900 -500 0 0 {name=RCM1
 W=1
 L=150

@@ -57,8 +57,8 @@ C {lab_pin.sym} -150 180 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {bottom plate} -135 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -600 0 0 {name=MTA
 L=0.5
-W=25
-nf=5
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -75,8 +75,8 @@ C {lab_pin.sym} 320 -570 0 1 {name=l17 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 320 -600 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -600 0 0 {name=MTB
 L=0.5
-W=25
-nf=5
+W=50
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,7 +91,7 @@ C {lab_pin.sym} 720 -630 0 1 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 -600 0 0 {name=l20 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 720 -570 0 1 {name=l21 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 720 -600 0 1 {name=l22 sig_type=std_logic lab=VDD}
-T {48 uA each, split tails\nkeep the DC drop off RDEG} 680 -550 0 0 0.2 0.2 {}
+T {96 uA each, split tails\nkeep the DC drop off RDEG} 680 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 -500 0 0 {name=RDEG
 W=1
 L=42.3
@@ -101,7 +101,7 @@ mult=1}
 C {lab_pin.sym} 500 -530 0 1 {name=l23 sig_type=std_logic lab=SA}
 C {lab_pin.sym} 500 -470 0 1 {name=l24 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 480 -500 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {14 kohm, the sinks see about\n0.12 of the OTA pair gm} 480 -450 0 0 0.2 0.2 {}
+T {14 kohm, common-mode crossing\n20 to 34 MHz} 480 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -350 0 0 {name=MEA
 L=0.5
 W=50
@@ -141,8 +141,8 @@ C {lab_pin.sym} 720 -350 0 1 {name=l33 sig_type=std_logic lab=VDD}
 T {same size ratio as the OTA pair,\nbody on VDD keeps it saturated} 680 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MCC
 L=0.5
-W=10
-nf=5
+W=20
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -157,11 +157,11 @@ C {lab_pin.sym} 320 -130 0 1 {name=l34 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 280 -100 0 0 {name=l35 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 320 -70 0 1 {name=l36 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 320 -100 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {copy of the OTA cascode holds\nMRC at the sink Vds} 280 -50 0 0 0.2 0.2 {}
+T {copy of the OTA cascode at its\ncurrent density holds MRC\nat the sink Vds} 280 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MRC
-L=0.5
-W=8
-nf=1
+L=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -174,13 +174,13 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 70 0 1 {name=l38 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 280 100 0 0 {name=l39 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 320 130 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 130 0 1 {name=l40 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 320 100 0 1 {name=l41 sig_type=std_logic lab=VSS}
-T {1/5 of a sink, MEA off\nturns every sink off} 280 150 0 0 0.2 0.2 {}
+T {1/2.5 of a sink, keeps the CMC\npole clear of the big sinks,\nMEA off turns every sink off} 280 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MDB
-L=0.5
-W=8
-nf=1
+L=1
+W=32
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -212,3 +212,13 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1150 -330 0 0 {name=l48 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} 1150 -270 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {wire to both sinks} 1165 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 250 0 0 {name=RRC
+W=5.73
+L=10.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 220 0 1 {name=l90 sig_type=std_logic lab=SRC}
+C {lab_pin.sym} 320 280 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 250 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {2.5 x a sink resistor, and 5%\nmore to centre the output CM} 340 290 0 0 0.2 0.2 {}

@@ -35,9 +35,9 @@ C {lab_pin.sym} 20 -570 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 -600 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {400 uA, 20 x the VBP diode} -20 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -400 0 0 {name=MINP
-L=0.5
-W=200
-nf=20
+L=1
+W=400
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -53,9 +53,9 @@ C {lab_pin.sym} -220 -400 0 0 {name=l6 sig_type=std_logic lab=INP}
 C {lab_pin.sym} -180 -370 0 1 {name=l7 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -180 -400 0 1 {name=l8 sig_type=std_logic lab=TAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 0 {name=MINN
-L=0.5
-W=200
-nf=20
+L=1
+W=400
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,11 +70,11 @@ C {lab_pin.sym} 220 -430 0 1 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 -400 0 0 {name=l10 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 220 -370 0 1 {name=l11 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 220 -400 0 1 {name=l12 sig_type=std_logic lab=TAIL}
-T {low Vt for tail headroom at ss cold,\n1 uA/um, L 0.5 for output resistance,\nbody on the tail} 180 -350 0 0 0.2 0.2 {}
+T {low Vt for tail headroom at ss cold,\n0.5 uA/um, 400 um2 for offset,\nbody on the tail} 180 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MSP
-L=0.5
-W=40
-nf=5
+L=1
+W=80
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,12 +87,12 @@ spiceprefix=X
 }
 C {lab_pin.sym} -180 -30 0 1 {name=l13 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -220 0 0 0 {name=l14 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} -180 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -180 30 0 1 {name=l15 sig_type=std_logic lab=SSP}
 C {lab_pin.sym} -180 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MSN
-L=0.5
-W=40
-nf=5
+L=1
+W=80
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,9 +105,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 -30 0 1 {name=l17 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 180 0 0 0 {name=l18 sig_type=std_logic lab=CMC}
-C {lab_pin.sym} 220 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 30 0 1 {name=l19 sig_type=std_logic lab=SSN}
 C {lab_pin.sym} 220 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {240 uA, the whole sink on CMC,\n5 x the cmfb replica} 180 50 0 0 0.2 0.2 {}
+T {240 uA, the whole sink on CMC,\n2.5 x the cmfb replica, L 1 for\noffset and flicker noise} 180 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -200 0 0 {name=MCP
 L=0.5
 W=10
@@ -391,3 +391,22 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 900 270 0 0 {name=l87 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 900 330 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {wire load} 915 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -180 150 0 0 {name=RSP
+W=5.73
+L=3.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -180 120 0 1 {name=l89 sig_type=std_logic lab=SSP}
+C {lab_pin.sym} -180 180 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -200 150 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 220 150 0 0 {name=RSN
+W=5.73
+L=3.35
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 220 120 0 1 {name=l92 sig_type=std_logic lab=SSN}
+C {lab_pin.sym} 220 180 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 150 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {250 ohm, gm R near 0.7, divides the\nsinks' noise current and offset} 240 190 0 0 0.2 0.2 {}

@@ -99,3 +99,54 @@ def test_missing_settings_fail(tmp_path, capsys):
 def test_window_of_partial_periods_fails():
     with pytest.raises(records.RecordError, match="whole number"):
         irr.rejection(*pair("a"), records.Window(0.2e-6, 0.45e-6), IF_HZ)
+
+
+@pytest.mark.parametrize("label, expected", [("offset_i", 3e-3), ("offset_q", -4e-3)])
+def test_offset_of_a_known_dc(label, expected):
+    record = records.read_wrdata(CASES / f"wanted_{label}.dat", ["i", "q"])
+    offset = irr.output_offset(record.time, record.columns["i"], record.columns["q"], WINDOW, IF_HZ)
+    print(f"case {label}: {offset * 1e3:.4f} mV against {expected * 1e3:.4f} mV")
+    assert offset == pytest.approx(expected, abs=2e-5)
+
+
+def test_offset_without_dc_is_zero():
+    record = records.read_wrdata(CASES / "wanted_a.dat", ["i", "q"])
+    offset = irr.output_offset(record.time, record.columns["i"], record.columns["q"], WINDOW, IF_HZ)
+    assert abs(offset) < 2e-5
+
+
+def test_command_line_prints_the_worse_offset_of_the_wanted_records(tmp_path, capsys):
+    for name in ("irr.txt", "wanted_offset_i.dat", "wanted_offset_q.dat", "image_offset.dat"):
+        shutil.copy(CASES / name, tmp_path)
+    cases = (["wanted_offset_i.dat:image_offset.dat"], 3.0), (["wanted_offset_q.dat:image_offset.dat"], 4.0), \
+        (["wanted_offset_i.dat:image_offset.dat", "wanted_offset_q.dat:image_offset.dat"], 4.0), \
+        (["wanted_offset_q.dat:image_offset.dat", "wanted_offset_i.dat:image_offset.dat"], 4.0)
+    for pairs, expected in cases:
+        assert irr.main([str(tmp_path), *pairs]) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["offset_mv"]) == pytest.approx(expected, abs=0.02)
+
+
+def test_offset_of_a_truncated_wanted_record_fails(tmp_path, capsys):
+    shutil.copy(CASES / "irr.txt", tmp_path)
+    shutil.copy(CASES / "image_a.dat", tmp_path)
+    shutil.copy(CASES / "image_truncated.dat", tmp_path / "wanted_a.dat")
+    assert irr.main([str(tmp_path), "wanted_a.dat:image_a.dat"]) == 1
+    output = capsys.readouterr().out
+    assert "short of the window" in output
+    assert "offset_mv" not in output
+
+
+def test_offset_of_a_missing_wanted_record_fails(tmp_path, capsys):
+    shutil.copy(CASES / "irr.txt", tmp_path)
+    shutil.copy(CASES / "image_a.dat", tmp_path)
+    assert irr.main([str(tmp_path), "wanted_a.dat:image_a.dat"]) == 1
+    output = capsys.readouterr().out
+    assert "no waveform file" in output
+    assert "offset_mv" not in output
+
+
+def test_offset_over_partial_periods_fails():
+    record = records.read_wrdata(CASES / "wanted_offset_i.dat", ["i", "q"])
+    with pytest.raises(records.RecordError, match="whole number"):
+        irr.output_offset(record.time, record.columns["i"], record.columns["q"], records.Window(0.2e-6, 0.45e-6), IF_HZ)

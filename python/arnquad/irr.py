@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from arnquad.records import RecordError, Window, on_grid, project, read_required, read_wrdata, tone_amplitude, whole_periods
 
 
@@ -45,6 +47,15 @@ def rejection(wanted, image, window, if_hz):
     return Rejection(irr_db, floor_db, main, leak)
 
 
+def output_offset(time, i_wave, q_wave, window, if_hz):
+    """DC of I and of Q over the window, the one larger in magnitude, signed."""
+    whole_periods(window, if_hz)
+    _, i_grid = on_grid(time, i_wave, window)
+    _, q_grid = on_grid(time, q_wave, window)
+    i_dc, q_dc = float(np.mean(i_grid)), float(np.mean(q_grid))
+    return i_dc if abs(i_dc) >= abs(q_dc) else q_dc
+
+
 def worst(rejections):
     """The lowest rejection of several records, with the lowest floor among them."""
     if not rejections:
@@ -64,7 +75,7 @@ def main(argv=None):
         settings = read_required(arguments.folder / "irr.txt", ("if_hz", "settle_s", "window_s", "half_source_v"))
         window = Window(settings["settle_s"], settings["window_s"])
         if_hz = settings["if_hz"]
-        results, gains = [], []
+        results, gains, offsets = [], [], []
         for pair in arguments.pairs:
             names = pair.split(":")
             if len(names) != 2:
@@ -74,6 +85,7 @@ def main(argv=None):
             results.append(rejection((wanted.time, wanted.columns["i"], wanted.columns["q"]),
                                      (image.time, image.columns["i"], image.columns["q"]), window, if_hz))
             gains.append(tone_amplitude(wanted.time, wanted.columns["i"], window, if_hz) / settings["half_source_v"])
+            offsets.append(output_offset(wanted.time, wanted.columns["i"], wanted.columns["q"], window, if_hz))
     except RecordError as error:
         print(f"error: {error}")
         return 1
@@ -83,6 +95,7 @@ def main(argv=None):
     print(f"irr_db = {result.irr_db:.4f}")
     print(f"irr_floor_db = {result.floor_db:.4f}")
     print(f"gain_db = {20 * math.log10(min(gains)):.4f}")
+    print(f"offset_mv = {1e3 * max(abs(value) for value in offsets):.4f}")
     return 0
 
 

@@ -40,6 +40,15 @@ def irr_cases(folder):
         write(folder / f"wanted_{label}.dat", time, *iq(time, if_hz, gain_error, phase_deg, 0.02))
         write(folder / f"image_{label}.dat", time, *iq(time, -if_hz, gain_error, phase_deg, 0.02))
 
+    # Write wanted records with a different DC on I and on Q, the larger on each in turn
+    for label, i_dc, q_dc in (("offset_i", 3e-3, -1e-3), ("offset_q", 1e-3, -4e-3)):
+        i_wave, q_wave = iq(time, if_hz, 0.02, 1.0, 0.02)
+        write(folder / f"wanted_{label}.dat", time, i_wave + i_dc, q_wave + q_dc)
+
+    # Write an image record whose DC is larger than any wanted record's
+    i_wave, q_wave = iq(time, -if_hz, 0.02, 1.0, 0.02)
+    write(folder / "image_offset.dat", time, i_wave - 9e-3, q_wave + 9e-3)
+
     # Write a record cut short of the window
     short = time[: len(time) // 2]
     write(folder / "image_truncated.dat", short, *iq(short, -if_hz, 0.02, 1.0, 0.02))
