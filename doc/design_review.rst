@@ -134,3 +134,68 @@ built yet, the row says so and the part stands in ``signoff/pending``.
        the estimate it replaced.
      - ``lo_drive`` at ss_cold reads a gate rise of 110.7 ps on the extracted core against 103.3 ps on
        the schematic; the drawn cells' design notes hold the extracted ``wiring_fF``
+
+Review of the first whole run
+-----------------------------
+
+The first whole run of the transistor schematics was reviewed before the core was drawn. Its findings and
+the runs that now cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 6 24 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The locked mismatch rows ran their samples at the typical corner alone
+     - A row with samples and no corners runs at tt, so image rejection and supply rejection with
+       mismatch never reached ss_cold or ff_hot in the lock itself.
+     - high
+     - The lock's ``irr_mismatch``, ``supply_rejection`` and ``model_agreement`` rows name all three
+       corners; the project's own rows for the extreme corners are gone.
+     - ``irr`` and ``psrr`` with mismatch at tt, ss_cold and ff_hot (locked rows)
+   * - 15
+     - The amplifiers' offset sets the supply rejection
+     - With mismatch the differential output sat up to 49 mV from zero, and the sample with the
+       largest offset gave 41.2 dB of supply rejection at ss_cold against 40 dB. The switched
+       coupling capacitors give the OTA's offset a noise gain near 10.
+     - high
+     - The folding sinks, which set most of the offset, are 80/1 over 250 ohm and the input pair
+       400/1; the CMFB replica follows. The output offset's sigma fell from 25 to 12.5 mV and the
+       worst supply rejection of the five samples at ss_cold rose to 48.3 dB (design note "Amplifier output offset and
+       supply rejection").
+     - ``psrr`` (locked supply_rejection row); ``irr`` prints ``offset_mv`` (project row
+       output_offset, at most 40 mV over the ten samples at every corner)
+   * - 16
+     - The amplifier's noise is four times its input pair's
+     - The noise bench read 34 to 36 dB, with 12 nV/rtHz at the amplifier input at 4 MHz. The
+       folding sinks gave 83% of it, three quarters flicker.
+     - medium
+     - Larger, degenerated sinks. Three recorded attempts reached 29.5, 27.6 and 31.3 dB at tt, ss_cold
+       and ff_hot; the filter and followers alone give about 22 dB, so the stretch row stays open
+       (design note "Amplifier noise at 4 MHz").
+     - ``noise`` at every corner (stretch noise_figure row, listed in ``signoff/pending``)
+   * - 17
+     - The LO gate misses the plan's 80 ps rise at the slow cold corner
+     - The switch gate passes 1.25 V 103 ps after the LO edge at ss, 1.62 V, -40 C on the schematic
+       and 111 ps with the switch core extracted.
+     - medium
+     - The rule is replaced by the band end itself: the irr bench at 930 MHz at ss_cold with ten
+       mismatch samples keeps 42.8 dB and 13.0 dB of gain at its worst (design note "LO gate rise at
+       the slow cold corner").
+     - ``lo_drive`` (project row lo_phase_gap); ``conversion`` at 930 MHz (project row
+       conversion_gain_930)
+   * - 18
+     - The image tone converts 0.8 dB below the wanted tone
+     - At tt without mismatch the I output reads 21.66 mV for the image against 23.79 mV for the
+       wanted tone.
+     - low
+     - Explained, not changed: the mixer turns the coupling capacitor's reactance into an I/Q
+       coupling that the two sequences see with opposite sign. A tenfold coupling capacitor takes the
+       difference to 0.08 dB (design note "Wanted and image tones convert with different gain").
+     - The model's direct I/Q analysis must carry it; the model is not built yet
