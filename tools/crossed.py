@@ -1,6 +1,6 @@
 """Crossed-corner runs
 
-Runs each block's shortest bench once at every crossed corner of a configuration, with the
+Runs each block's shortest bench once at every crossed corner, for each configuration given, with the
 temperature pinned to the corner's own, and writes the table of rows and plan rules into the
 design note on crossed corners between its table markers.
 """
@@ -174,11 +174,13 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=arguments.cores) as pool:
         outputs = list(pool.map(lambda job: run_crossing(*job), jobs))
 
+    # Read each configuration once for its rows and limits
+    configs = {config: read_config(config) for config, *_ in jobs}
     rows = []
     for (config, corner, _, pins, out), stdout in zip(jobs, outputs):
         crossing = f"{corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C, " \
                    f"RC {corner.get('res', 'typical')})"
-        rows += table_rows(read_config(config), crossing, stdout, out / "spec" / "values.csv", pins)
+        rows += table_rows(configs[config], crossing, stdout, out / "spec" / "values.csv", pins)
 
     missed = [row for row in rows if row[-1] == "missed"]
     command = "python3 tools/crossed.py " + " ".join(argv if argv is not None else sys.argv[1:])
