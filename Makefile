@@ -15,13 +15,15 @@ PYTHON_EXE ?= python3
 # xschem wants a writable ~/.xschem, and CI runs with an empty HOME
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout pictures irr crossed pytest signoff test clean
+.PHONY: all netlist layout extracted pictures irr crossed pytest signoff test clean
 
 all: netlist
 
 netlist: $(NETLISTS)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/extracted/mixer_core_merged.spice
+
+extracted: build/extracted/mixer_core_merged.spice
 
 # Each layout script draws its cell in the working folder and writes CELL.gds there
 build/layout/%.gds: layout/%.tcl
@@ -29,6 +31,15 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# The switch core as the whole circuit simulates it: Magic's extraction with each switch's
+# four fingers merged into one device, which runs the transients about twice as fast. The
+# configuration names this file, so the extraction itself runs from a copy without that key.
+build/extracted/mixer_core_merged.spice: build/layout/mixer_core.gds build/schematic/mixer_core.spice tools/merge_fingers.py signoff/arnquad.toml
+	@mkdir -p $(@D)
+	sed '/^extracted = /d' signoff/arnquad.toml > build/extracted/magic.toml
+	signoff extract build/extracted/magic.toml mixer_core --to build/extracted
+	python3 tools/merge_fingers.py build/extracted/mixer_core.spice $@
 
 # Layout pictures for the documents
 pictures: $(DRAWN:%=doc/layout_%.png)
