@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 # xschem wants a writable ~/.xschem, and CI runs with an empty HOME
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout extracted pictures irr crossed pytest signoff test clean
+.PHONY: all netlist layout extracted pictures datasheet irr crossed pytest signoff test clean
 
 all: netlist
 
@@ -47,6 +47,12 @@ pictures: $(DRAWN:%=doc/layout_%.png)
 doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@
 
+# Datasheet from the runs in build/signoff and the model in doc/model; it needs matplotlib
+# (python3 -m pip install matplotlib), and DATASHEET_FLAGS can name other run folders
+datasheet:
+	@python3 -c 'import matplotlib' 2>/dev/null || { echo "make datasheet needs matplotlib: python3 -m pip install matplotlib"; exit 1; }
+	python3 tools/datasheet.py $(DATASHEET_FLAGS)
+
 build/home/.xschem:
 	mkdir -p $@
 
@@ -66,6 +72,38 @@ crossed: netlist layout
 	  --run signoff/crossed/arnquad_crossed.toml stability,startup,lo_drive \
 	  --run signoff/crossed/ppf_crossed.toml rejection \
 	  --run signoff/crossed/mixer_core_crossed.toml ron
+
+# I/Q error model from block analyses: the band at every corner without mismatch, then
+# DRAWS mismatch draws a corner at 433.92 MHz, never the whole-circuit transient. A failed
+# run stays in draws.csv with its error; make model goes on to the summary.
+DRAWS ?= 200
+MODEL_BAND := 300e6,433.92e6,600e6,930e6
+MODEL_SIM := signoff sim signoff/arnquad.toml model --at whole=0 -j $(CORES)
+PPF_R := 200 320 510 820
+PPF_C := 0.66e-12 0.72e-12 0.78e-12 0.84e-12
+PPF_SPREAD = $(shell echo $(PPF_R) | awk '{for (i = 1; i <= NF; i++) printf "%g ", $$i * $(1)}')
+POLYPHASE = PYTHONPATH=python $(PYTHON_EXE) -m arnquad.model polyphase --r $(1) --c $(PPF_C) --load 10e-15 --from 300e6 --to 930e6
+
+.PHONY: model
+model: netlist layout
+	rm -rf build/model
+	mkdir -p build/model doc/model
+	-$(MODEL_SIM) --corner tt,ss_cold,ff_hot --samples 0 --at flo=$(MODEL_BAND) --out build/model/band
+	-for corner in tt ss_cold ff_hot; do $(MODEL_SIM) --corner $$corner --samples $(DRAWS) --out build/model/draws-$$corner; done
+	$(call POLYPHASE,$(PPF_R)) > build/model/ppf-nominal.txt
+	$(call POLYPHASE,$(call PPF_SPREAD,1.3)) > build/model/ppf-rc-high.txt
+	$(call POLYPHASE,$(call PPF_SPREAD,0.7)) > build/model/ppf-rc-low.txt
+	PYTHONPATH=python $(PYTHON_EXE) -m arnquad.model summary --out doc/model \
+	  --band build/model/band --draws build/model/draws-tt build/model/draws-ss_cold build/model/draws-ff_hot \
+	  --band-command "make model: $(MODEL_SIM) --corner tt,ss_cold,ff_hot --samples 0 --at flo=$(MODEL_BAND)" \
+	  --draws-command "make model: $(MODEL_SIM) --corner CORNER --samples $(DRAWS), for tt, ss_cold and ff_hot" \
+	  --filter-label "nominal" "RC 30% high" "RC 30% low" \
+	  --filter-result build/model/ppf-nominal.txt build/model/ppf-rc-high.txt build/model/ppf-rc-low.txt \
+	  --command "$(MODEL_SIM) --corner tt,ss_cold,ff_hot --samples 0 --at flo=$(MODEL_BAND) --out build/model/band" \
+	  --command "$(MODEL_SIM) --corner CORNER --samples $(DRAWS) --out build/model/draws-CORNER  (CORNER = tt, ss_cold, ff_hot)" \
+	  --command "$(call POLYPHASE,$(PPF_R))" \
+	  --command "$(call POLYPHASE,$(call PPF_SPREAD,1.3))" \
+	  --command "$(call POLYPHASE,$(call PPF_SPREAD,0.7))"
 
 pytest:
 	python3 -m pytest -v tests

@@ -1,0 +1,1190 @@
+"""Arnquad datasheet"""
+
+import argparse
+import csv
+import datetime
+import functools
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("layout", "schematic", "configured")
+SOURCES = {
+    frozenset(): "schematic",
+    frozenset({"ppf"}): "extracted filter",
+    frozenset({"mixer_core"}): "extracted switch core",
+    frozenset({"ppf", "mixer_core"}): "extracted core",
+}
+CONFIGS = ("arnquad", "ppf", "mixer_core")
+PLOTS = ("gain_if.png", "irr_band.png", "irr_draws.png")
+FLOOR_MARGIN_DB = 10.0
+COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+
+TITLES = {
+    "irr_typical": "Image rejection, no mismatch",
+    "irr_mismatch": "Image rejection, worst mismatch sample",
+    "conversion_gain": "Conversion gain at 4 MHz IF",
+    "conversion_gain_300": "Conversion gain, LO at 300 MHz",
+    "conversion_gain_930": "Conversion gain, LO at 930 MHz",
+    "if_bandwidth": "IF bandwidth, -3 dB",
+    "phase_margin": "Phase margin, worst of four loops",
+    "power_up": "Power-up settling",
+    "supply_rejection": "Supply rejection at 1 MHz, worst sample",
+    "supply_current": "Supply current, LO at 915 MHz",
+    "noise_figure": "Noise figure, double sideband, an estimate",
+    "model_agreement": "Model image rejection less the transistors'",
+    "lo_phase_gap": "LO phase gap at the switch threshold, 930 MHz",
+    "output_offset": "Output offset, worst sample",
+    "ppf_rejection": "Filter wrong-sequence rejection, 300 to 930 MHz",
+    "iq_spread": "Switch core I/Q on-resistance spread",
+}
+
+# Commands that make each input in its default folder
+COMMANDS = {
+    "arnquad": "signoff run signoff/arnquad.toml -j 8",
+    "ppf": "signoff run signoff/ppf.toml",
+    "mixer_core": "signoff run signoff/mixer_core.toml",
+    "schematic": "signoff sim signoff/arnquad.toml irr conversion psrr current stability startup noise lo_drive "
+                 "--schematic -j 8 --out build/signoff/datasheet-schematic",
+    "schematic-ppf": "signoff sim signoff/ppf.toml rejection --schematic --out build/signoff/datasheet-schematic-ppf",
+    "schematic-mixer_core": "signoff sim signoff/mixer_core.toml ron --schematic --out build/signoff/datasheet-schematic-mixer_core",
+    "conversion": "signoff sim signoff/arnquad.toml conversion --corner tt --at temp=27 --at flo=433.92e6 "
+                  "--out build/signoff/datasheet-conversion",
+    "band": "signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 "
+            "--at flo=300e6,433.92e6,930e6 -j 2 --out build/signoff/datasheet-band",
+    "model": "make model",
+}
+
+SCHEMATIC_ROLES = {
+    "arnquad": "whole circuit, drawn cells from their schematics",
+    "ppf": "polyphase filter from its schematic",
+    "mixer_core": "switch core from its schematic",
+}
+
+# Rows that the model also predicts: the model file and its column
+MODEL_FIGURES = {
+    "irr_typical": ("band", "irr_model_db"),
+    "irr_mismatch": ("draws", "irr_model_db"),
+    "noise_figure": ("band", "nf_dsb_estimate_db"),
+}
+
+PORTS = {
+    "VDD": ("supply", "1.62 to 1.98 V, shared with the microcontroller's digital core"),
+    "VSS": ("supply", "Ground"),
+    "RFP": ("input", "RF, positive side, 300 to 930 MHz, AC-coupled on chip"),
+    "RFN": ("input", "RF, negative side"),
+    "LO0": ("input", "LO phase 0, rail to rail, 25% duty cycle"),
+    "LO90": ("input", "LO phase 90, a quarter period after LO0"),
+    "LO180": ("input", "LO phase 180, half a period after LO0"),
+    "LO270": ("input", "LO phase 270, three quarters of a period after LO0"),
+    "IREF": ("input", "Reference current, 10 uA into the pin"),
+    "IP": ("output", "In-phase IF, positive side, common mode VCM (0.45 V at 1.8 V)"),
+    "IN": ("output", "In-phase IF, negative side"),
+    "QP": ("output", "Quadrature IF, positive side"),
+    "QN": ("output", "Quadrature IF, negative side"),
+}
+
+
+class InputError(Exception):
+    pass
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+    @property
+    def corner(self):
+        return self.where.replace(",", " ").split()[0]
+
+    @property
+    def conditions(self):
+        return self.where[len(self.corner):].lstrip(" ,")
+
+    @property
+    def folder(self):
+        # signoff names each run's folder after its point in this way
+        return re.sub(r"[^\w.+-]", "_", self.where)
+
+
+@dataclass
+class Row:
+    name: str
+    config: str
+    about: str
+    figure: str
+    unit: str
+    low: float = None
+    high: float = None
+    corners: list = field(default_factory=list)
+    samples: int = 0
+    stretch: bool = False
+    locked: bool = False
+    reason: str = ""
+
+    @property
+    def bench(self):
+        return self.figure.split(".")[0]
+
+    @property
+    def title(self):
+        if self.name in TITLES:
+            return TITLES[self.name]
+        return re.split(r" \(|, ", self.about or self.name)[0]
+
+
+@dataclass
+class Config:
+    name: str
+    path: Path
+    corners: list
+    rows: list
+    decks: dict
+
+
+@dataclass
+class Run:
+    label: str
+    role: str
+    folder: Path
+    command: str
+    values: list = None
+    report: dict = None
+
+    @property
+    def ran(self):
+        return self.values is not None
+
+
+# Reading the sign-off outputs
+
+def read_values(path):
+    """Read a spec/values.csv that signoff wrote, every line checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or [word.strip() for word in lines[0]] != VALUES_HEADER:
+        raise InputError(f"{path}:1: the header must read {','.join(VALUES_HEADER)}")
+    values = []
+    for number, words in enumerate(lines[1:], 2):
+        if not words:
+            continue
+        if len(words) != len(VALUES_HEADER):
+            raise InputError(f"{path}:{number}: {len(words)} fields where {len(VALUES_HEADER)} were expected")
+        row, where, text, unit, netlist = (word.strip() for word in words)
+        if not row or not where:
+            raise InputError(f"{path}:{number}: a row name and a point are needed")
+        try:
+            value = float(text)
+        except ValueError:
+            raise InputError(f"{path}:{number}: value {text!r} is not a number") from None
+        if math.isnan(value):
+            raise InputError(f"{path}:{number}: value is not a number")
+        if netlist not in NETLISTS:
+            raise InputError(f"{path}:{number}: netlist {netlist!r} is none of {', '.join(NETLISTS)}")
+        values.append(Value(row, where, value, unit, netlist))
+    if not values:
+        raise InputError(f"{path}: no figures")
+    return values
+
+
+def read_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file; the folder must be the output of a whole signoff run")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+    for key in ("name", "verdict", "checks", "version"):
+        if key not in report:
+            raise InputError(f"{path}: no {key!r}")
+    return report
+
+
+def read_toml(path, seen=None):
+    seen = seen if seen is not None else []
+    path = Path(path)
+    if not path.is_absolute():
+        path = ROOT / path
+    if path in seen:
+        return []
+    seen.append(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{path}: {error}") from None
+    parts = []
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        parts += read_toml(include, seen)
+    return parts + [(path, data)]
+
+
+def read_config(path):
+    parts = read_toml(path)
+    corners = [corner for _, data in parts for corner in data.get("corner", [])]
+    names = [corner["name"] for corner in corners]
+    rows = []
+    for source, data in parts:
+        for spec in data.get("spec", []):
+            row = Row(spec["name"], Path(path).stem, spec.get("about", ""), spec.get("figure", ""), spec.get("unit", ""),
+                      spec.get("min"), spec.get("max"), list(spec.get("corners", [])), spec.get("samples", 0),
+                      spec.get("stretch", False), source.name.endswith(".limits.toml"), spec.get("reason", ""))
+            if not row.corners:
+                row.corners = ["tt"] if row.samples and "tt" in names else list(names)
+            rows.append(row)
+    decks = {bench["name"]: bench.get("deck") for _, data in parts for bench in data.get("bench", [])}
+    return Config(Path(path).stem, Path(path), corners, rows, decks)
+
+
+def read_pending(path):
+    items = []
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        items.append((key, reason.strip()))
+    return items
+
+
+def read_printed(path):
+    """Figures that a bench or its script printed as 'name = number'."""
+    figures = {}
+    if path.is_file():
+        for line in path.read_text(errors="replace").splitlines():
+            match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    return figures
+
+
+def deck_parameter(deck, name):
+    """A parameter's value as the run's deck sets it: the point's own, else the bench's."""
+    text = Path(deck).read_text(errors="replace")
+    head, _, body = text.partition(".include cells.spice")
+    for part in (head, body):
+        match = re.search(rf"(?im)^\.param\b.*?\b{name}\s*=\s*([-+0-9.eE]+)", part)
+        if match:
+            return float(match.group(1))
+    raise InputError(f"{deck}: no .param {name}")
+
+
+@functools.lru_cache
+def extracted_cells(path):
+    return frozenset(re.findall(r"(?m)^\* (\w+), extracted", path.read_text(errors="replace")))
+
+
+def source_of(run, row, value):
+    # Read the run's own cell netlist, because the netlist column of values.csv says schematic
+    # for every row of a models configuration whose leaf cells have no layout, extracted core or not
+    if row.bench == "model":
+        return "model against transistors"
+    cells = run.folder / "spec" / row.bench / value.folder / "cells.spice"
+    if not cells.is_file():
+        raise InputError(f"{cells.parent}: no cells.spice, so the netlist of {row.name} at {value.where!r} is unknown")
+    drawn = extracted_cells(cells)
+    return SOURCES.get(drawn, "extracted " + ", ".join(sorted(drawn)))
+
+
+# Loading the runs
+
+def load_run(label, role, folder, command, whole, config=None):
+    folder = Path(folder)
+    run = Run(label, role, folder, command)
+    if not folder.exists():
+        print(f"run {label}: {folder} is missing, shown as not run")
+        return run
+    print(f"run {label}: reading {folder}")
+    run.values = read_values(folder / "spec" / "values.csv")
+    if whole:
+        run.report = read_report(folder / "report.json")
+        if config and run.report["name"] != config.name:
+            raise InputError(f"{folder}/report.json is a run of {run.report['name']}, not of {config.name}")
+    if config:
+        check_rows(run, config)
+    return run
+
+
+def check_rows(run, config):
+    path = run.folder / "spec" / "values.csv"
+    strange = sorted({value.row for value in run.values} - {row.name for row in config.rows})
+    if strange:
+        raise InputError(f"{path}: rows {', '.join(strange)} are not in {config.path.name}")
+    corners = {corner["name"] for corner in config.corners}
+    for value in run.values:
+        if value.corner not in corners:
+            raise InputError(f"{path}: {value.row} at {value.where!r} names no corner of {config.path.name}")
+
+
+def report_items(run):
+    """The spec check's items of a whole run, by row name."""
+    if not run or not run.report:
+        return {}
+    spec = run.report["checks"].get("spec", {})
+    return {item["name"]: item for item in spec.get("items", [])}
+
+
+def stale_inputs(run):
+    changed = []
+    for name, digest in (run.report or {}).get("inputs", {}).items():
+        path = ROOT / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    return changed
+
+
+def written(run):
+    path = run.folder / ("report.json" if run.report else "spec/values.csv")
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    return stamp.strftime("%Y-%m-%d %H:%M UTC")
+
+
+# Judging
+
+def within(row, value):
+    return (row.low is None or value >= row.low) and (row.high is None or value <= row.high)
+
+
+def margin(row, value):
+    sides = [value - row.low] if row.low is not None else []
+    sides += [row.high - value] if row.high is not None else []
+    return min(sides) if sides else 0.0
+
+
+def worst(row, values):
+    return min(values, key=lambda value: margin(row, value.value))
+
+
+def best(row, values):
+    return max(values, key=lambda value: margin(row, value.value))
+
+
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.low is not None and row.high is not None:
+        return f"{row.low:g} to {row.high:g}{unit}"
+    if row.low is not None:
+        return f"at least {row.low:g}{unit}"
+    if row.high is not None:
+        return f"at most {row.high:g}{unit}"
+    return "none"
+
+
+def number(value):
+    if math.isinf(value):
+        return "infinite"
+    return f"{value:.1f}" if abs(value) >= 10 else f"{value:.3g}"
+
+
+def condition_text(conditions):
+    words = []
+    for part in re.findall(r"sample \d+|\S+=\S+|[^,]+ of \d+ samples", conditions):
+        name, _, value = part.partition("=")
+        if not value:
+            words.append(part.strip())
+        elif name == "temp":
+            words.append(f"{float(value):g} C")
+        elif name == "vdd":
+            words.append(f"{float(value):g} V")
+        elif name == "flo":
+            words.append(f"LO {float(value) / 1e6:g} MHz")
+        else:
+            words.append(part)
+    return ", ".join(words)
+
+
+def figure_text(row, value, count=1):
+    text = f"{number(value.value)} {row.unit}".strip()
+    where = condition_text(value.conditions)
+    if count > 1 and "sample" in where:
+        where += f" of {count}"
+    return f"{text} ({where})" if where else text
+
+
+def floor_text(run, row, value):
+    if row.figure != "irr.irr_db":
+        return ""
+    floor = read_printed(run.folder / "spec" / "irr" / value.folder / "post.log").get("irr_floor_db")
+    return f", floor {number(floor)} dB" if floor is not None else ""
+
+
+def values_of(run, row, corner=None):
+    if not run or not run.ran:
+        return []
+    return [value for value in run.values if value.row == row.name and (corner is None or value.corner == corner)]
+
+
+# Model files
+
+def read_table(path, required):
+    """A model table's lines as (line number, fields by column), and the command that it says made it."""
+    made_by, header, entries = "", None, []
+    with Path(path).open(newline="") as handle:
+        reader = csv.reader(handle)
+        for words in reader:
+            words = [word.strip() for word in words]
+            if not any(words):
+                continue
+            if words[0].startswith("#"):
+                match = re.match(r"#\s*made by:\s*(.*)", ",".join(words))
+                made_by = match.group(1).strip() if match else made_by
+                continue
+            if header is None:
+                header = words
+                missing = [name for name in required if name not in header]
+                if missing:
+                    raise InputError(f"{path}:{reader.line_num}: no column {', '.join(missing)}")
+                continue
+            if len(words) != len(header):
+                raise InputError(f"{path}:{reader.line_num}: {len(words)} fields where {len(header)} were expected")
+            entries.append((reader.line_num, dict(zip(header, words))))
+    if header is None:
+        raise InputError(f"{path}: no header")
+    if not entries:
+        raise InputError(f"{path}: no lines below the header")
+    return entries, made_by
+
+
+def read_model_lines(path, corners, required, numbers):
+    """Lines of a model table: those that hold every figure, and the failure text of those that failed."""
+    entries, made_by = read_table(path, required)
+    good, failures = [], []
+    for line, entry in entries:
+        if entry["corner"] not in corners:
+            raise InputError(f"{path}:{line}: corner {entry['corner']!r} is not a corner of the specification")
+        if entry.get("failure"):
+            failures.append((entry, entry["failure"]))
+            continue
+        try:
+            figures = {name: float(entry[name]) for name in numbers}
+        except ValueError:
+            raise InputError(f"{path}:{line}: a figure of {', '.join(numbers)} is not a number, "
+                             "and the line has no failure text") from None
+        if any(math.isnan(value) for value in figures.values()):
+            raise InputError(f"{path}:{line}: a figure is nan")
+        good.append(entry | figures)
+    return good, failures, made_by
+
+
+def read_band(path, corners):
+    points, failed, made_by = read_model_lines(path, corners, ["corner", "flo_hz", "irr_model_db", "nf_dsb_estimate_db"],
+                                               ["flo_hz", "irr_model_db", "nf_dsb_estimate_db"])
+    failures = []
+    for entry, text in failed:
+        try:
+            where = f"LO {float(entry['flo_hz']) / 1e6:g} MHz"
+        except ValueError:
+            where = "an unknown LO"
+        failures.append(f"{entry['corner']} at {where}: {text}")
+    return points, failures, made_by
+
+
+def read_draws(path, corners):
+    """Draws as (corner, seed, irr) with irr None where the draw failed, and the failure texts."""
+    good, failed, made_by = read_model_lines(path, corners, ["corner", "seed", "irr_model_db"], ["irr_model_db"])
+    draws, failures = [], []
+    for entry, text in [(entry, None) for entry in good] + failed:
+        try:
+            seed = int(entry["seed"])
+        except ValueError:
+            raise InputError(f"{path}: seed {entry['seed']!r} is not a whole number") from None
+        draws.append((entry["corner"], seed, None if text else entry["irr_model_db"]))
+        if text:
+            failures.append(f"{entry['corner']} seed {seed}: {text}")
+    return draws, failures, made_by
+
+
+def load_model(folder, corners):
+    folder = Path(folder)
+    model = {"folder": folder, "band": None, "draws": None, "band_failures": [], "failures": [], "summary": None,
+             "made_by": []}
+    if (folder / "band.csv").is_file():
+        print(f"model: reading {folder / 'band.csv'}")
+        model["band"], model["band_failures"], made_by = read_band(folder / "band.csv", corners)
+        model["made_by"].append(made_by)
+    if (folder / "draws.csv").is_file():
+        print(f"model: reading {folder / 'draws.csv'}")
+        model["draws"], model["failures"], made_by = read_draws(folder / "draws.csv", corners)
+        model["made_by"].append(made_by)
+    if (folder / "summary.md").is_file():
+        model["summary"] = folder / "summary.md"
+    for name in ("band.csv", "draws.csv", "summary.md"):
+        if not (folder / name).is_file():
+            print(f"model: {folder / name} is missing, shown as not run")
+    return model
+
+
+def model_figure(model, row, corner, flo):
+    source, column = MODEL_FIGURES[row.name]
+    if source == "band":
+        if model["band"] is None:
+            return "not run"
+        found = [point for point in model["band"] if point["corner"] == corner and abs(point["flo_hz"] - flo) < 1e3]
+        if not found:
+            return f"no point at LO {flo / 1e6:g} MHz"
+        return f"{number(found[0][column])} {row.unit}"
+    if model["draws"] is None:
+        return "not run"
+    found = [draw for draw in model["draws"] if draw[0] == corner]
+    measured = [draw for draw in found if draw[2] is not None]
+    if not measured:
+        return "no draw"
+    low = min(measured, key=lambda draw: draw[2])
+    text = f"{number(low[2])} {row.unit} (seed {low[1]}, worst of {len(measured)})"
+    if len(measured) < len(found):
+        text += f", {len(found) - len(measured)} failed"
+    return text
+
+
+# Waveform and run-folder figures
+
+def irr_points(run, rows):
+    """Each irr run of a folder: corner, LO, rejection, floor, and whether it held mismatch."""
+    if not run or not run.ran:
+        return []
+    names = {row.name: row for row in rows if row.figure == "irr.irr_db"}
+    points, seen = [], set()
+    for value in run.values:
+        if value.row not in names or value.where in seen:
+            continue
+        seen.add(value.where)
+        folder = run.folder / "spec" / "irr" / value.folder
+        deck = folder / "run.sp"
+        if not deck.is_file():
+            raise InputError(f"{folder}: no run.sp for the irr run at {value.where!r}")
+        flo = re.search(r"flo=(\S+)", value.conditions)
+        flo = float(flo.group(1)) if flo else deck_parameter(deck, "flo")
+        printed = read_printed(folder / "post.log")
+        points.append({"corner": value.corner, "flo": flo, "irr": value.value, "floor": printed.get("irr_floor_db"),
+                       "sample": "sample" in value.where, "source": source_of(run, names[value.row], value), "run": run.label,
+                       "offset": printed.get("offset_mv")})
+    return points
+
+
+def conversion_runs(run):
+    """Gain of every tone of each conversion run in a folder, from its waveform."""
+    from arnquad import conversion, records
+
+    folders = sorted(path for path in (run.folder / "spec" / "conversion").glob("*") if path.is_dir())
+    if not folders:
+        raise InputError(f"{run.folder}: no conversion run under spec/conversion")
+    curves = []
+    for folder in folders:
+        try:
+            settings, record = records.load(folder, "conversion.txt", "conversion.dat", ["i", "q"],
+                                            ("settle_s", "window_s", "half_source_v"))
+            tones = [value for key, value in settings.items() if key.startswith("if_hz_")]
+            window = records.Window(settings["settle_s"], settings["window_s"])
+            gains = conversion.gains_db(record.time, record.columns["i"], window, tones, settings["half_source_v"])
+            bandwidth = conversion.bandwidth_hz(gains)
+        except records.RecordError as error:
+            raise InputError(f"{folder}: {error}") from None
+        if conversion.GAIN_HZ not in gains:
+            raise InputError(f"{folder}: no tone at {conversion.GAIN_HZ / 1e6:g} MHz")
+
+        # Check the waveform's gain against the figure that the run printed
+        printed = read_printed(folder / "post.log").get("gain_db")
+        if printed is None or abs(printed - gains[conversion.GAIN_HZ]) > 0.01:
+            raise InputError(f"{folder}: the waveform gives {gains[conversion.GAIN_HZ]:.4f} dB at 4 MHz "
+                             f"and the run printed {printed}")
+        head = (folder / "run.sp").read_text(errors="replace").splitlines()[0]
+        label = head.lstrip("* ").replace("run at ", "")
+        flo = deck_parameter(folder / "run.sp", "flo")
+        curves.append({"folder": folder, "label": f"{label}, LO {flo / 1e6:g} MHz", "gains": gains,
+                       "gain_4": gains[conversion.GAIN_HZ], "bandwidth": bandwidth})
+    return curves
+
+
+# Plots
+
+def pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    plt.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3, "savefig.dpi": 100})
+    return plt
+
+
+def save(figure, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    figure.clf()
+    size = path.stat().st_size
+    print(f"writing {path} ({size // 1024} kB)")
+    if size > 100 * 1024:
+        raise InputError(f"{path} is {size // 1024} kB, over the 100 kB that the datasheet allows a plot")
+
+
+def plot_gain(curves, rows, path):
+    plt = pyplot()
+    from matplotlib import ticker
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    for curve in curves:
+        tones = sorted(curve["gains"])
+        axes.plot([tone / 1e6 for tone in tones], [curve["gains"][tone] for tone in tones], "o-", ms=4,
+                  label=f"{curve['label']}: {curve['gain_4']:.1f} dB, {curve['bandwidth'] / 1e6:.1f} MHz")
+    gain = next((row for row in rows if row.name == "conversion_gain"), None)
+    bandwidth = next((row for row in rows if row.name == "if_bandwidth"), None)
+    if gain and gain.low is not None:
+        axes.axhline(gain.low, color="0.4", ls="--", lw=1, label=f"gain limit, {gain.low:g} dB")
+        lowest = min(value for curve in curves for value in curve["gains"].values())
+        axes.set_ylim(bottom=min(gain.low, lowest) - 1)
+    if bandwidth and bandwidth.low is not None:
+        axes.axvline(bandwidth.low, color="0.4", ls=":", lw=1, label=f"bandwidth limit, {bandwidth.low:g} MHz")
+    axes.set_xscale("log")
+    ticks = [2, 4, 8, 12, 16, 20, 24, 30]
+    axes.set_xticks(ticks)
+    axes.set_xticklabels([str(tick) for tick in ticks])
+    axes.xaxis.set_minor_formatter(ticker.NullFormatter())
+    axes.set_xlabel("IF (MHz)")
+    axes.set_ylabel("Conversion gain of I (dB)")
+    axes.legend(fontsize=7, loc="lower left")
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_band(model, points, rows, path):
+    plt = pyplot()
+    from matplotlib.lines import Line2D
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    corners = list(COLOURS)
+    if model["band"]:
+        for corner in corners:
+            line = sorted((point["flo_hz"], point["irr_model_db"]) for point in model["band"] if point["corner"] == corner)
+            if line:
+                axes.plot([flo / 1e6 for flo, _ in line], [irr for _, irr in line], "-", color=COLOURS[corner], lw=1.5)
+    for point in points:
+        bound = point["floor"] is not None and point["irr"] > point["floor"] - FLOOR_MARGIN_DB
+        marker = "x" if point["sample"] else "^" if bound else "o"
+        filled = point["source"] != "schematic"
+        axes.plot(point["flo"] / 1e6, point["irr"], marker, ms=4 if point["sample"] else 6,
+                  color=COLOURS.get(point["corner"], "k"),
+                  mfc=COLOURS.get(point["corner"], "k") if filled else "none")
+    for row in rows:
+        if row.figure == "irr.irr_db" and row.low is not None:
+            axes.axhline(row.low, color="0.4", ls="--" if row.samples else ":", lw=1)
+    handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in corners]
+    handles += [Line2D([], [], color="k", lw=1.5, label="model, no mismatch"),
+                Line2D([], [], color="k", marker="o", ls="", label="extracted, no mismatch"),
+                Line2D([], [], color="k", marker="o", mfc="none", ls="", label="schematic, no mismatch"),
+                Line2D([], [], color="k", marker="^", ls="", label="within 10 dB of its floor"),
+                Line2D([], [], color="k", marker="x", ls="", label="mismatch sample"),
+                Line2D([], [], color="0.4", ls=":", label="limit, no mismatch"),
+                Line2D([], [], color="0.4", ls="--", label="limit, with mismatch")]
+    axes.legend(handles=handles, fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
+    axes.set_xlabel("LO (MHz)")
+    axes.set_ylabel("Image rejection (dB)")
+    axes.set_xlim(280, 950)
+    save(figure, path)
+    plt.close(figure)
+
+
+def plot_draws(model, rows, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(6.4, 3.4))
+    values = [draw[2] for draw in model["draws"] if draw[2] is not None and math.isfinite(draw[2])]
+    low, high = math.floor(min(values)), math.ceil(max(values))
+    bins = [low + step for step in range(max(high - low, 1) + 1)]
+    for corner in COLOURS:
+        found = [draw[2] for draw in model["draws"] if draw[0] == corner and draw[2] is not None and math.isfinite(draw[2])]
+        if found:
+            axes.hist(found, bins=bins, histtype="step", lw=1.5, color=COLOURS[corner], label=f"{corner}, {len(found)} draws")
+    mismatch = next((row for row in rows if row.name == "irr_mismatch"), None)
+    if mismatch and mismatch.low is not None:
+        axes.axvline(mismatch.low, color="0.4", ls="--", lw=1, label=f"limit with mismatch, {mismatch.low:g} dB")
+    axes.set_xlabel("Model image rejection (dB)")
+    axes.set_ylabel("Draws in each 1 dB bin")
+    axes.legend(fontsize=7)
+    save(figure, path)
+    plt.close(figure)
+
+
+# Writing the page
+
+def table(header, lines):
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    text += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in line) + " |" for line in lines]
+    return "\n".join(text)
+
+
+def block_diagram():
+    text = (ROOT / "README.md").read_text()
+    match = re.search(r"```\n(.*?ppf.*?)```", text, re.S)
+    if not match:
+        raise InputError("README.md holds no block diagram")
+    return match.group(1).rstrip()
+
+
+def ports():
+    text = (ROOT / "netlist" / "arnquad.spice").read_text()
+    match = re.search(r"(?im)^\.subckt\s+arnquad\s+(.*)$", text)
+    if not match:
+        raise InputError("netlist/arnquad.spice has no .subckt arnquad")
+    names = match.group(1).split()
+    unknown = [name for name in names if name not in PORTS]
+    gone = [name for name in PORTS if name not in names]
+    if unknown or gone:
+        raise InputError(f"the ports of netlist/arnquad.spice and the datasheet's differ: {', '.join(unknown + gone)}")
+    return [(name, *PORTS[name]) for name in names]
+
+
+def corner_table(config):
+    lines = []
+    for corner in config.corners:
+        passives = {"high": "high", "low": "low"}.get(corner.get("res"), "typical")
+        lines.append((corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
+                      f"{passives} R and C" if passives != "typical" else "typical"))
+    return table(["Corner", "Process", "Supply", "Temperature", "Passives"], lines)
+
+
+def spec_lines(row, runs, schematic_runs, model, config):
+    run = runs[row.config]
+    item = report_items(run).get(row.name)
+    lines = []
+    for index, corner in enumerate(row.corners):
+        found = values_of(run, row, corner)
+        if found:
+            low = worst(row, found)
+            figure = figure_text(row, low, len(found))
+            source = f"{source_of(run, row, low)}, run {run.label}"
+            figure += floor_text(run, row, low)
+            ok = all(within(row, value.value) for value in found)
+            status = "met" if ok else "missed"
+            if ok and item and item["status"] != "pass" and not row.stretch:
+                status = "open in sign-off"
+            if not ok and item and "pending" in item:
+                status = "missed, open"
+            if row.stretch:
+                status += " (stretch)"
+        elif run.ran:
+            figure, source, status = "missing", f"run {run.label}", "missing, open" if item and "pending" in item else "missing"
+        else:
+            figure, source, status = "not run", "", "not run"
+
+        plain = []
+        for schematic in schematic_runs:
+            plain += [value for value in values_of(schematic, row, corner)]
+        if plain:
+            low = worst(row, plain)
+            labels = sorted({schematic.label for schematic in schematic_runs if values_of(schematic, row, corner)})
+            owner = next(schematic for schematic in schematic_runs if low in values_of(schematic, row, corner))
+            schematic_text = f"{figure_text(row, low, len(plain))}{floor_text(owner, row, low)}, run {', '.join(labels)}"
+        else:
+            schematic_text = "not run"
+
+        model_text = ""
+        if row.name in MODEL_FIGURES:
+            model_text = model_figure(model, row, corner, deck_parameter(ROOT / config.decks[row.bench], "flo"))
+        title = row.title + ("" if row.locked else " (project)") if index == 0 else ""
+        lines.append((title, limit_text(row) if index == 0 else "", corner, figure, source, schematic_text, model_text, status))
+    return lines
+
+
+def open_items(pending, configs, runs):
+    rows = {row.name: row for config in configs.values() for row in config.rows}
+    lines, listed = [], set()
+    for key, reason in pending:
+        name = key.split(":")[-1]
+        row = rows.get(name)
+        if not row:
+            lines.append(f"- `{key}`: {reason.rstrip('.')}.")
+            continue
+        listed.add(name)
+        run = runs[row.config]
+        found = values_of(run, row)
+        if found:
+            per_corner = []
+            for corner in row.corners:
+                at = values_of(run, row, corner)
+                if at:
+                    per_corner.append(f"{number(worst(row, at).value)} {row.unit} at {corner}")
+            top = best(row, found)
+            figures = (f" The run's worst figures are {', '.join(per_corner)}, against {limit_text(row)}, "
+                       f"and the best is {number(top.value)} {row.unit} ({top.where}, run {run.label}).")
+        elif run.ran:
+            item = report_items(run).get(name)
+            figures = f" Run {run.label} holds no figure for it" + (f": {item['text']}." if item else ".")
+        else:
+            figures = f" Its run ({run.role}) was not run."
+        lines.append(f"- {row.title} (`{key}`): {reason.rstrip('.')}.{figures}")
+
+    # Rows missed without a pending row would fail sign-off, so name them too
+    for config in configs.values():
+        for row in config.rows:
+            found = values_of(runs[row.config], row)
+            if row.name not in listed and found and not all(within(row, value.value) for value in found):
+                low = worst(row, found)
+                lines.append(f"- {row.title}: missed with no open item, {number(low.value)} {row.unit} at {low.where} "
+                             f"against {limit_text(row)} (run {runs[row.config].label}).")
+    return "\n".join(lines)
+
+
+def layout_table(runs, configs):
+    lines = []
+    for name in ("ppf", "mixer_core"):
+        run = runs[name]
+        if not run.ran:
+            lines.append((name, "not run", "not run", "not run", "not run", ""))
+            continue
+        figures = run.report.get("figures", {})
+        checks = run.report["checks"]
+
+        def check(key):
+            items = [item for item in checks.get(key, {}).get("items", []) if item["name"] == name]
+            return f"{items[0]['status']}, {items[0]['text']}" if items else "not in the report"
+
+        area = figures.get(f"{name}.area_um2")
+        wiring = figures.get(f"{name}.wiring_fF")
+        lines.append((name, f"{area:,.0f} um2" if area is not None else "not in the report",
+                      f"{wiring:.0f} fF" if wiring is not None else "not in the report",
+                      check("drc"), check("lvs"), f"run {run.label}"))
+    return table(["Cell", "Area", "Extracted wiring", "DRC", "LVS", "Run"], lines)
+
+
+def offset_section(runs, configs):
+    row = next((row for row in configs["arnquad"].rows if row.name == "output_offset"), None)
+    if row is None:
+        return "The specification holds no output-offset row."
+    run = runs["arnquad"]
+    if not run.ran:
+        return f"Run {run.label} ({run.role}) was not run, so no offset is shown."
+    plain = {point["corner"]: point["offset"] for point in irr_points(run, configs["arnquad"].rows)
+             if not point["sample"] and point["offset"] is not None}
+    lines = []
+    for corner in row.corners:
+        found = values_of(run, row, corner)
+        if not found:
+            lines.append((corner, f"{number(plain[corner])} mV" if corner in plain else "not run", "0", "missing", "missing"))
+            continue
+        ordered = sorted(found, key=lambda value: value.value)
+        lines.append((corner, f"{number(plain[corner])} mV" if corner in plain else "not run", str(len(found)),
+                      f"{number(ordered[0].value)} {row.unit}", figure_text(row, ordered[-1], len(found))))
+    text = ("The output offset is the larger in magnitude of the DC of I and of Q over the image-rejection "
+            f"bench's window, with the wanted tone applied. It is held to {limit_text(row)}, a tenth of the "
+            "differential range that the outputs share with the complex IF filter that follows, so the "
+            "filter keeps its headroom and its own offset budget. The samples are the fixed-seed mismatch "
+            "samples of the row, and No mismatch is the same figure from the image-rejection run without "
+            "mismatch, where the run holds one.\n\n")
+    return text + table(["Corner", "No mismatch", "Samples", "Least", "Worst"], lines) + f"\n\nFrom run {run.label}."
+
+
+def runs_table(runs, model_folder, model):
+    lines = []
+    for run in runs:
+        if not run.ran:
+            lines.append((run.label, run.role, f"`{run.command}`" if run.command else "", f"`{rel(run.folder)}`", "not run", "", ""))
+            continue
+        if run.report:
+            verdict = f"{run.report['verdict']} (signoff {run.report['version']})"
+            changed = stale_inputs(run)
+            inputs = "as in this tree" if not changed else "changed since: " + ", ".join(f"`{name}`" for name in changed)
+        else:
+            verdict, inputs = "a simulation, no verdict", "not recorded"
+        lines.append((run.label, run.role, f"`{run.command}`", f"`{rel(run.folder)}`", written(run), verdict, inputs))
+    files = [name for name in ("band.csv", "draws.csv", "summary.md") if (model_folder / name).is_file()]
+    made_by = [command for command in dict.fromkeys(model["made_by"]) if command] or [COMMANDS["model"]]
+    lines.append(("model", "the model of I/Q errors", "<br>".join(f"`{command}`" for command in made_by), f"`{rel(model_folder)}`",
+                  "files " + ", ".join(files) if files else "not run", "", ""))
+    return table(["Run", "What it is", "Command", "Folder", "Written", "Verdict", "Inputs"], lines)
+
+
+def rel(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain"], capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return head + " with uncommitted changes" * bool(dirty)
+
+
+def write_datasheet(arguments, argv):
+    configs = {name: read_config(ROOT / "signoff" / f"{name}.toml") for name in CONFIGS}
+    corner_names = [corner["name"] for corner in configs["arnquad"].corners]
+    for name in CONFIGS:
+        if [corner["name"] for corner in configs[name].corners] != corner_names:
+            raise InputError(f"signoff/{name}.toml has other corners than signoff/arnquad.toml")
+    seen = {}
+    for config in configs.values():
+        for row in config.rows:
+            if row.name in seen:
+                raise InputError(f"row {row.name} is in both {seen[row.name]} and {config.path.name}")
+            seen[row.name] = config.path.name
+
+    # Read the runs
+    letters = iter("ABCDEFGHIJKLMNOPQRSTUVWXYZ")
+    runs = {
+        "arnquad": load_run(next(letters), "whole circuit, extracted core", arguments.arnquad,
+                            "signoff run signoff/arnquad.toml", True, configs["arnquad"]),
+        "ppf": load_run(next(letters), "polyphase filter, extracted", arguments.ppf,
+                        "signoff run signoff/ppf.toml", True, configs["ppf"]),
+        "mixer_core": load_run(next(letters), "switch core, extracted with wire resistance", arguments.mixer_core,
+                               "signoff run signoff/mixer_core.toml", True, configs["mixer_core"]),
+    }
+    every_row = [row for config in configs.values() for row in config.rows]
+    schematic_runs = []
+    for folder in arguments.schematic:
+        command = default_command(folder)
+        named = re.search(r"signoff/(\w+)\.toml", command)
+        run = load_run(next(letters), SCHEMATIC_ROLES.get(named and named.group(1), "drawn cells from their schematics"),
+                       folder, command, False)
+        if run.ran:
+            owners = {seen.get(value.row) for value in run.values}
+            if None in owners or len(owners) != 1:
+                raise InputError(f"{folder}/spec/values.csv: its rows belong to no single configuration")
+            config = configs[owners.pop().removesuffix(".toml")]
+            run.role = SCHEMATIC_ROLES[config.name]
+            check_rows(run, config)
+            run.command = sim_command(run, config)
+            rows = {row.name: row for row in config.rows}
+            wrong = [value for value in run.values if source_of(run, rows[value.row], value) != "schematic"]
+            if wrong:
+                raise InputError(f"{folder}: {wrong[0].row} at {wrong[0].where!r} simulated an extracted cell; "
+                                 "run it with --schematic")
+        schematic_runs.append(run)
+    conversion_run = load_run(next(letters), "conversion run for the gain against IF", arguments.conversion,
+                              default_command(arguments.conversion), False, configs["arnquad"])
+    if conversion_run.ran:
+        conversion_run.command = sim_command(conversion_run, configs["arnquad"])
+    band_runs = []
+    for folder in arguments.irr:
+        run = load_run(next(letters), "irr runs across the band", folder, default_command(folder), False, configs["arnquad"])
+        if run.ran:
+            run.command = sim_command(run, configs["arnquad"])
+        band_runs.append(run)
+    model = load_model(arguments.model, corner_names)
+
+    # Draw the plots
+    plots = Path(arguments.plots)
+    for name in PLOTS:
+        (plots / name).unlink(missing_ok=True)
+    page = Path(arguments.output)
+    link = lambda path: os.path.relpath(path, page.parent)
+
+    curves = conversion_runs(conversion_run) if conversion_run.ran else []
+    if curves:
+        plot_gain(curves, configs["arnquad"].rows, plots / "gain_if.png")
+    points = []
+    for run in [runs["arnquad"], *band_runs, *schematic_runs]:
+        points += irr_points(run, configs["arnquad"].rows)
+    if points or model["band"]:
+        plot_band(model, points, configs["arnquad"].rows, plots / "irr_band.png")
+    if model["draws"] and any(draw[2] is not None for draw in model["draws"]):
+        plot_draws(model, configs["arnquad"].rows, plots / "irr_draws.png")
+
+    # Write the page
+    out = []
+    add = out.append
+    add("# Arnquad datasheet\n")
+    stamp = commit()
+    add("This page is generated by `tools/datasheet.py` (`make datasheet`) from the runs listed under Runs below"
+        + (f", at commit {stamp}" if stamp else "") + ". Edit the generator or rerun the runs, not the page.\n")
+    add("Arnquad is a double-quadrature down-converter for the sub-GHz receiver of a wireless microcontroller, "
+        "on SKY130. You feed it differential RF at 300 to 930 MHz from the receiver's LNA and a four-phase LO, "
+        "and it delivers a complex low IF, I + jQ, whose image rejection is designed to hold without trim over "
+        "corners and mismatch. An RC polyphase filter splits the RF into four phases, source followers buffer them into a "
+        "sixteen-switch passive mixer driven by a 25% four-phase LO, and two fully differential "
+        "transimpedance amplifiers sum the mixer's currents. Because both the RF and the LO are in quadrature, "
+        "their phase errors multiply rather than add. The polyphase filter and the switch core are drawn, and "
+        "every figure of the whole circuit below is simulated on their extraction unless it says otherwise.\n")
+    add("```\n" + block_diagram() + "\n```\n")
+    add("The wanted tone at LO + 4 MHz appears at +4 MHz in I + jQ, and the image at LO - 4 MHz at -4 MHz.\n")
+
+    add("## Ports\n")
+    add(table(["Port", "Direction", "Description"], ports()) + "\n")
+    add("The ports are those of the subcircuit `arnquad` in the top-cell netlist, in its order.\n")
+
+    add("## Operating conditions\n")
+    add("The rows of the specification are judged at these corners.\n")
+    add(corner_table(configs["arnquad"]) + "\n")
+    add(table(["Condition", "Value"], [
+        ("LO", "300 to 930 MHz, four phases of 25% duty cycle, rail to rail"),
+        ("IF", "4 MHz, wanted tone above the LO"),
+        ("RF source", "100 ohm differential, -40 dBm available"),
+        ("IF load", "20 kohm across each output pair and 1 pF from each output to VSS, a stand-in for the complex IF filter"),
+        ("Reference current", "10 uA into IREF"),
+    ]) + "\n")
+    add("You must drive LO90 a quarter period after LO0, and LO180 and LO270 likewise. The benches add a "
+        "further 2 degrees of lag to LO90 and LO270 and 60 ps edges, so the figures below include that "
+        "much LO error.\n")
+
+    add("## Specification\n")
+    add("Each row is shown at every corner at which it is specified. Figure is the worst value at that corner "
+        "from the run named in Source, with the point that gave it. Schematic is the same row with the drawn "
+        "cells simulated from their schematics, and Model is the Python model's prediction where it makes one. "
+        "Rows marked (project) are the project's own, beside the specification's locked rows. An image "
+        f"rejection within {FLOOR_MARGIN_DB:g} dB of its own floor is a lower bound.\n")
+    lines = []
+    for row in every_row:
+        lines += spec_lines(row, runs, schematic_runs, model, configs[row.config])
+    add(table(["Row", "Limit", "Corner", "Figure", "Source", "Schematic", "Model", "Status"], lines) + "\n")
+    notes = [f"{row.title}: specified at {', '.join(row.corners)} alone, because {row.reason}."
+             for row in every_row if row.reason]
+    notes += [f"{row.title}: a stretch row, printed but gating nothing." for row in every_row if row.stretch]
+    add("\n".join(f"- {note}" for note in notes) + "\n")
+
+    add("## Output offset\n")
+    add(offset_section(runs, configs) + "\n")
+
+    add("## Conversion gain against IF\n")
+    if curves:
+        add(f"![Conversion gain against IF]({link(plots / 'gain_if.png')})\n")
+        add(table(["Run point", "Gain at 4 MHz", "-3 dB bandwidth"],
+                  [(curve["label"], f"{curve['gain_4']:.1f} dB", f"{curve['bandwidth'] / 1e6:.1f} MHz") for curve in curves]) + "\n")
+        add(f"The gains are read from the I waveform of run {conversion_run.label}, one tone at a time, against "
+            "half the source's open-circuit voltage. The bandwidth is where the gain first falls 3 dB below "
+            "that of the 2 MHz tone.\n")
+    else:
+        add(f"Not run: run {conversion_run.label} (`{rel(conversion_run.folder)}`) is missing.\n")
+
+    add("## Image rejection\n")
+    add("### Across the band\n")
+    if points or model["band"]:
+        add(f"![Image rejection across the band]({link(plots / 'irr_band.png')})\n")
+    said = []
+    if model["band"] is None:
+        said.append(f"The model line is not run (`{rel(Path(arguments.model) / 'band.csv')}` is missing).")
+    else:
+        said.append(f"The lines are the model without mismatch, from `{rel(Path(arguments.model) / 'band.csv')}`.")
+    sources = sorted({point["run"] for point in points})
+    if sources:
+        said.append(f"The points are the transistor-level irr runs of run {', '.join(sources)}, "
+                    "filled for the extracted core and hollow for the schematics.")
+    else:
+        said.append("No transistor-level irr run is available.")
+    if model["band_failures"]:
+        said.append("The model gave no figure at " + "; ".join(model["band_failures"]) + ".")
+    missing_band = [run for run in band_runs if not run.ran]
+    if missing_band:
+        said.append("Not run: the irr runs across the band (" + ", ".join(f"`{rel(run.folder)}`" for run in missing_band) + ").")
+    add(" ".join(said) + "\n")
+
+    add("### Over mismatch\n")
+    if model["draws"] and any(draw[2] is not None for draw in model["draws"]):
+        add(f"![Model image rejection over mismatch draws]({link(plots / 'irr_draws.png')})\n")
+        counts = []
+        for corner in corner_names:
+            found = [draw for draw in model["draws"] if draw[0] == corner and draw[2] is not None]
+            if found:
+                low = min(found, key=lambda draw: draw[2])
+                counts.append(f"{corner} {len(found)} draws, worst {number(low[2])} dB (seed {low[1]})")
+        add(f"The histogram is the model's image rejection over its mismatch draws, from "
+            f"`{rel(Path(arguments.model) / 'draws.csv')}`: {'; '.join(counts)}.\n")
+        if model["failures"]:
+            count = len(model["failures"])
+            add(f"{count} draw{'s' * (count > 1)} gave no figure and {'are' if count > 1 else 'is'} left out of the histogram:\n")
+            add("\n".join(f"- {failure}" for failure in model["failures"]) + "\n")
+    else:
+        add(f"Not run: `{rel(Path(arguments.model) / 'draws.csv')}` is missing.\n")
+    if model["summary"]:
+        title = model["summary"].read_text().splitlines()[0].lstrip("# ").strip()
+        add(f"The model's own account is in [{title}]({link(model['summary'])}).\n")
+
+    add("## Layout\n")
+    add(layout_table(runs, configs) + "\n")
+    for name, words in (("ppf", "Polyphase filter"), ("mixer_core", "Switch core")):
+        picture = ROOT / "doc" / f"layout_{name}.png"
+        if picture.is_file():
+            add(f"![{words} layout]({link(picture)})\n")
+        else:
+            add(f"The picture of the {words.lower()} layout is missing (`make pictures`).\n")
+
+    add("## Open items\n")
+    add("These stand in the project's list of open items, with the figures of the runs above.\n")
+    add(open_items(read_pending(ROOT / "signoff" / "pending"), configs, runs) + "\n")
+
+    add("## Runs\n")
+    command = "python3 tools/datasheet.py" + "".join(f" {word}" for word in argv)
+    add(f"This page was written by `{command}`, which `make datasheet` runs, from these runs.\n")
+    add(runs_table([*runs.values(), *schematic_runs, conversion_run, *band_runs], Path(arguments.model), model) + "\n")
+    add("The Command column of a simulation shows what its folder tells of the command that made it. To remake "
+        "every input in its default folder, run these from the top of the project, then `make datasheet`:\n")
+    add("```\n" + "\n".join(COMMANDS.values()) + "\n```\n")
+    add("The whole runs are those of `make signoff`. A run that is missing is shown as not run.\n")
+
+    page.parent.mkdir(parents=True, exist_ok=True)
+    page.write_text("\n".join(out))
+    print(f"writing {page}")
+
+
+def bench_names(run):
+    return sorted(path.name for path in (run.folder / "spec").iterdir() if path.is_dir())
+
+
+def default_command(folder):
+    """The command that makes an input, where it is given its default folder."""
+    for command in COMMANDS.values():
+        if command.endswith(f"--out {folder}"):
+            return command
+    return ""
+
+
+def sim_command(run, config):
+    """What a simulation folder shows of the command that made it."""
+    corners = sorted({value.corner for value in run.values}, key=[corner["name"] for corner in config.corners].index)
+    rows = {row.name: row for row in config.rows}
+    plain = all(source_of(run, rows[value.row], value) == "schematic" for value in run.values)
+    return (f"signoff sim signoff/{config.name}.toml {' '.join(bench_names(run))}"
+            + " --schematic" * plain + f" --corner {','.join(corners)}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(description="Write the Arnquad datasheet and its plots")
+    parser.add_argument("--arnquad", default="build/signoff/arnquad", help="out folder of signoff run signoff/arnquad.toml")
+    parser.add_argument("--ppf", default="build/signoff/ppf", help="out folder of signoff run signoff/ppf.toml")
+    parser.add_argument("--mixer-core", default="build/signoff/mixer_core", help="out folder of signoff run signoff/mixer_core.toml")
+    parser.add_argument("--schematic", action="append", help="out folder of a signoff sim --schematic run (repeat for more)")
+    parser.add_argument("--conversion", default="build/signoff/datasheet-conversion", help="out folder with conversion runs")
+    parser.add_argument("--irr", action="append", help="out folder of irr runs across the band (repeat for more)")
+    parser.add_argument("--model", default="doc/model", help="folder with band.csv, draws.csv and summary.md")
+    parser.add_argument("--output", default="doc/datasheet.md")
+    parser.add_argument("--plots", default="doc/datasheet")
+    arguments = parser.parse_args(argv)
+    if arguments.schematic is None:
+        arguments.schematic = ["build/signoff/datasheet-schematic", "build/signoff/datasheet-schematic-ppf",
+                               "build/signoff/datasheet-schematic-mixer_core"]
+    if arguments.irr is None:
+        arguments.irr = ["build/signoff/datasheet-band"]
+
+    os.chdir(ROOT)
+    try:
+        write_datasheet(arguments, argv)
+    except InputError as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
