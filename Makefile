@@ -75,8 +75,11 @@ crossed: netlist layout
 
 # I/Q error model from block analyses: the band at every corner without mismatch, then
 # DRAWS mismatch draws a corner at 433.92 MHz, never the whole-circuit transient. A failed
-# run stays in draws.csv with its error; make model goes on to the summary.
+# run stays in draws.csv with its error, and make model goes on to the summary. Each step
+# keeps its folder, so a later make model runs only the corners not yet drawn; remove
+# build/model to start again.
 DRAWS ?= 200
+MODEL_CORNERS ?= tt ss_cold ff_hot
 MODEL_BAND := 300e6,433.92e6,600e6,930e6
 MODEL_SIM := signoff sim signoff/arnquad.toml model --at whole=0 -j $(CORES)
 PPF_R := 200 320 510 820
@@ -85,25 +88,32 @@ PPF_SPREAD = $(shell echo $(PPF_R) | awk '{for (i = 1; i <= NF; i++) printf "%g 
 POLYPHASE = PYTHONPATH=python $(PYTHON_EXE) -m arnquad.model polyphase --r $(1) --c $(PPF_C) --load 10e-15 --from 300e6 --to 930e6
 
 .PHONY: model
-model: netlist layout
-	rm -rf build/model
-	mkdir -p build/model doc/model
-	-$(MODEL_SIM) --corner tt,ss_cold,ff_hot --samples 0 --at flo=$(MODEL_BAND) --out build/model/band
-	-for corner in tt ss_cold ff_hot; do $(MODEL_SIM) --corner $$corner --samples $(DRAWS) --out build/model/draws-$$corner; done
+model: build/model/band/spec/values.csv $(MODEL_CORNERS:%=build/model/draws-%/spec/values.csv)
 	$(call POLYPHASE,$(PPF_R)) > build/model/ppf-nominal.txt
 	$(call POLYPHASE,$(call PPF_SPREAD,1.3)) > build/model/ppf-rc-high.txt
 	$(call POLYPHASE,$(call PPF_SPREAD,0.7)) > build/model/ppf-rc-low.txt
+	mkdir -p doc/model
 	PYTHONPATH=python $(PYTHON_EXE) -m arnquad.model summary --out doc/model \
-	  --band build/model/band --draws build/model/draws-tt build/model/draws-ss_cold build/model/draws-ff_hot \
+	  --band build/model/band --draws $(MODEL_CORNERS:%=build/model/draws-%) \
 	  --band-command "make model: $(MODEL_SIM) --corner tt,ss_cold,ff_hot --samples 0 --at flo=$(MODEL_BAND)" \
-	  --draws-command "make model: $(MODEL_SIM) --corner CORNER --samples $(DRAWS), for tt, ss_cold and ff_hot" \
+	  --draws-command "make model: $(MODEL_SIM) --corner CORNER --samples $(DRAWS), for CORNER in $(MODEL_CORNERS)" \
 	  --filter-label "nominal" "RC 30% high" "RC 30% low" \
 	  --filter-result build/model/ppf-nominal.txt build/model/ppf-rc-high.txt build/model/ppf-rc-low.txt \
 	  --command "$(MODEL_SIM) --corner tt,ss_cold,ff_hot --samples 0 --at flo=$(MODEL_BAND) --out build/model/band" \
-	  --command "$(MODEL_SIM) --corner CORNER --samples $(DRAWS) --out build/model/draws-CORNER  (CORNER = tt, ss_cold, ff_hot)" \
+	  --command "$(MODEL_SIM) --corner CORNER --samples $(DRAWS) --out build/model/draws-CORNER  (CORNER = $(MODEL_CORNERS))" \
 	  --command "$(call POLYPHASE,$(PPF_R))" \
 	  --command "$(call POLYPHASE,$(call PPF_SPREAD,1.3))" \
 	  --command "$(call POLYPHASE,$(call PPF_SPREAD,0.7))"
+
+build/model/band/spec/values.csv: | netlist layout
+	rm -rf build/model/band
+	-$(MODEL_SIM) --corner tt,ss_cold,ff_hot --samples 0 --at flo=$(MODEL_BAND) --out build/model/band
+	@test -f $@ || { echo "signoff sim wrote no $@"; exit 1; }
+
+build/model/draws-%/spec/values.csv: | netlist layout
+	rm -rf build/model/draws-$*
+	-$(MODEL_SIM) --corner $* --samples $(DRAWS) --out build/model/draws-$*
+	@test -f $@ || { echo "signoff sim wrote no $@"; exit 1; }
 
 pytest:
 	python3 -m pytest -v tests

@@ -57,14 +57,15 @@ built yet, the row says so and the part stands in ``signoff/pending``.
      - high
      - Last stage 20/0.15 n and 42/0.15 p, fan-out near 4, 0.9 mA a phase in the current budget.
      - ``conversion`` with the LO at 300 and 930 MHz at every corner (project rows
-       conversion_gain_300 and conversion_gain_930); the model's LO analysis is not built yet
+       conversion_gain_300 and conversion_gain_930); the model's LO analysis prints each phase's
+       on-time (``model`` bench)
    * - 6
      - The reference's image-rejection relation drops terms
      - Equation 4 of the double-quadrature reference multiplies gain and phase errors separately. With
        1 degree of RF error and 2 degrees of LO error it gives 70.3 dB against an exact 76.3 dB.
      - high
      - IRR = 4 / abs(eRF eLO / 2 + eMIX)^2 with complex errors.
-     - The model's unit tests; the model is not built yet and stands in ``signoff/pending``
+     - The model's unit tests (``tests/test_model.py``) hold both synthetic cases within 0.1 dB
    * - 7
      - Model agreement without mismatch compares two numerical floors
      - Without mismatch the circuit sits near 80 to 93 dB, beyond what a transient resolves, so the
@@ -72,7 +73,8 @@ built yet, the row says so and the part stands in ``signoff/pending``.
      - high
      - Agreement is judged on fixed-seed mismatch samples; each rejection prints its floor and is used
        only 10 dB above it; irr_typical is a lower bound set by the floor.
-     - ``irr`` prints ``irr_floor_db`` beside ``irr_db``; the model bench is not built yet
+     - ``irr`` prints ``irr_floor_db`` beside ``irr_db``; ``model`` prints ``irr_delta_db`` with the
+       floors of both sides on two samples at every corner (locked model_agreement row)
    * - 8
      - A .noise run with the switches held misses the translated noise
      - With the switches held the amplifier sees a noise gain of 1.8 at 4 MHz against about 12 in
@@ -99,7 +101,8 @@ built yet, the row says so and the part stands in ``signoff/pending``.
      - high
      - The model's transimpedance analysis loads each amplifier input with the mixer's translated
        source impedance at that corner.
-     - The model is not built yet; the rule stands in its ``signoff/pending`` row
+     - ``model``: eMIX comes from two short transients with the LO running and an ideal four-phase
+       set at the follower gates, one for each sequence (locked model_agreement row)
    * - 11
      - The CI budget does not close
      - At 193 CPU minutes in 26 minutes of wall time, 30 minutes leaves about 29 CPU minutes for the
@@ -119,9 +122,11 @@ built yet, the row says so and the part stands in ``signoff/pending``.
      - medium
      - The layout fault routes one filter output long (about 23 fF more on R0 alone), which leaves LVS
        clean and is caught by the filter's own wrong-sequence row (40 dB). The fault that moves a
-       figure of the model belongs with the model and is not built yet.
+       figure of the model gives one filter resistor the length of the next stage's in both the
+       schematic and the layout script.
      - ``signoff/ppf.toml``: the fault ``long_output`` takes ``ppf_rejection`` from 46.7 to 38.6 dB at
-       tt and 39.2 dB at ss_cold; the model's fault stands in ``signoff/pending``
+       tt and 39.2 dB at ss_cold; the fault ``stage_resistor`` takes it to 30.8, 30.7 and 33.0 dB
+       at tt, ss_cold and ff_hot (design note "Planted circuit faults")
    * - 13
      - The drawn cells lose the wiring between cells
      - LVS forces the wire-load capacitors out of the two drawn schematics, and extraction keeps only
@@ -134,6 +139,19 @@ built yet, the row says so and the part stands in ``signoff/pending``.
        the estimate it replaced.
      - ``lo_drive`` at ss_cold reads a gate rise of 110.7 ps on the extracted core against 103.3 ps on
        the schematic; the drawn cells' design notes hold the extracted ``wiring_fF``
+   * - 14
+     - The agreement row cannot skip a sample, and 10 dB above the floor is too close for a 4 dB
+       window
+     - A residue r dB below the image leak moves the leak by 20 log(1 +/- 10^(-r/20)), -3.3 to
+       +2.4 dB at 10 dB, which leaves 0.7 dB for the model. The locked row takes every sample, so a
+       sample left out as too near its floor fails.
+     - high
+     - The model bench's own whole-circuit run keeps every sample at least 20 dB above its floor,
+       checked at ss_cold before any tightening, and every sample prints its delta with the complex
+       errors of both sides.
+     - ``model`` at every corner: the whole-circuit runs sit 27 dB or more above their floors at
+       ss_cold without a change to the time step or reltol, and the block transients 24 dB or more
+       (design note "RF error of the model taken at the filter outputs")
 
 Review of the first whole run
 -----------------------------
@@ -151,7 +169,7 @@ the runs that now cover them:
      - Severity
      - Fix
      - Covered by
-   * - 14
+   * - 15
      - The locked mismatch rows ran their samples at the typical corner alone
      - A row with samples and no corners runs at tt, so image rejection and supply rejection with
        mismatch never reached ss_cold or ff_hot in the lock itself.
@@ -159,7 +177,7 @@ the runs that now cover them:
      - The lock's ``irr_mismatch``, ``supply_rejection`` and ``model_agreement`` rows name all three
        corners; the project's own rows for the extreme corners are gone.
      - ``irr`` and ``psrr`` with mismatch at tt, ss_cold and ff_hot (locked rows)
-   * - 15
+   * - 16
      - The amplifiers' offset sets the supply rejection
      - With mismatch the differential output sat up to 49 mV from zero, and the sample with the
        largest offset gave 41.2 dB of supply rejection at ss_cold against 40 dB. The switched
@@ -171,7 +189,7 @@ the runs that now cover them:
        supply rejection").
      - ``psrr`` (locked supply_rejection row); ``irr`` prints ``offset_mv`` (project row
        output_offset, at most 40 mV over the ten samples at every corner)
-   * - 16
+   * - 17
      - The amplifier's noise is four times its input pair's
      - The noise bench read 34 to 36 dB, with 12 nV/rtHz at the amplifier input at 4 MHz. The
        folding sinks gave 83% of it, three quarters flicker.
@@ -180,7 +198,7 @@ the runs that now cover them:
        and ff_hot; the filter and followers alone give about 22 dB, so the stretch row stays open
        (design note "Amplifier noise at 4 MHz").
      - ``noise`` at every corner (stretch noise_figure row, listed in ``signoff/pending``)
-   * - 17
+   * - 18
      - The LO gate misses the plan's 80 ps rise at the slow cold corner
      - The switch gate passes 1.25 V 103 ps after the LO edge at ss, 1.62 V, -40 C on the schematic
        and 111 ps with the switch core extracted.
@@ -190,7 +208,7 @@ the runs that now cover them:
        the slow cold corner").
      - ``lo_drive`` (project row lo_phase_gap); ``conversion`` at 930 MHz (project row
        conversion_gain_930)
-   * - 18
+   * - 19
      - The image tone converts 0.8 dB below the wanted tone
      - At tt without mismatch the I output reads 21.66 mV for the image against 23.79 mV for the
        wanted tone.
@@ -198,4 +216,5 @@ the runs that now cover them:
      - Explained, not changed: the mixer turns the coupling capacitor's reactance into an I/Q
        coupling that the two sequences see with opposite sign. A tenfold coupling capacitor takes the
        difference to 0.08 dB (design note "Wanted and image tones convert with different gain").
-     - The model's direct I/Q analysis must carry it; the model is not built yet
+     - ``model``: the wanted and image transients of eMIX each see their own sequence's translated
+       source impedance, and the model meets the transistors within 0.3 dB on every sample

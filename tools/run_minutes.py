@@ -1,6 +1,7 @@
 """CPU minutes of each bench in a sign-off run
 
-Each run of a bench is one single-threaded ngspice process in a folder of its own, so
+Each run of a bench is one single-threaded ngspice process (a command bench runs its
+decks one after another) in a folder of its own, so
 the time from its command file to the last file it wrote is its CPU time, give or
 take the machine's load.
 """
@@ -11,9 +12,11 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    start = folder / "run.log.cmd"
-    if not start.is_file():
-        raise SystemExit(f"error: {folder} has no run.log.cmd")
+    # A deck's run starts with run.log.cmd, a command bench's with command.log.cmd
+    starts = [folder / name for name in ("run.log.cmd", "command.log.cmd") if (folder / name).is_file()]
+    if not starts:
+        raise SystemExit(f"error: {folder} has neither run.log.cmd nor command.log.cmd")
+    start = starts[0]
     return max(path.stat().st_mtime for path in folder.iterdir()) - start.stat().st_mtime
 
 

@@ -15,26 +15,41 @@ IREF 10 uA ----------------------- bias ------------- VB, VBN, VBP, VBPC, VBNC, 
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 70541d7, which ran `signoff run` on each configuration in `signoff/`. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only) and every other cell from its schematic. "Schematic" means a bench whose cells are all schematics. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 66f5dac, which ran `signoff run` on each configuration in `signoff/` and ended SIGNOFF PASS on all three. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only; the switch fingers merged after extraction) and every other cell from its schematic. "Model" is the Python model of I/Q errors, fed by block analyses of the same netlist. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
 
 | Row | Limit | Worst | Where | Bench | Netlist | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Image rejection, typical, no mismatch | at least 45 dB | 71.0 dB (floor 99.6 dB) | tt | irr | extracted core | 26.0 dB | met, a lower bound |
-| Image rejection, worst of 10 mismatch samples at every corner | at least 35 dB | 44.3 dB | ss_cold, sample 8 | irr | extracted core | 9.3 dB | met |
-| Conversion gain at 4 MHz, LO 433.92 MHz | at least 6 dB | 12.9 dB | ff_hot, 85 C | conversion | extracted core | 6.9 dB | met |
+| Image rejection, typical, no mismatch | at least 45 dB | 70.9 dB (floor 100.0 dB) | tt | irr | extracted core | 25.9 dB | met, a lower bound |
+| Image rejection, worst of 10 mismatch samples at every corner | at least 35 dB | 46.5 dB | ss_cold, sample 10 | irr | extracted core | 11.5 dB | met |
+| Conversion gain at 4 MHz, LO 433.92 MHz | at least 6 dB | 12.8 dB | ff_hot, 85 C | conversion | extracted core | 6.8 dB | met |
 | Conversion gain, LO 300 MHz (project) | at least 6 dB | 12.7 dB | ff_hot | conversion | extracted core | 6.7 dB | met |
 | Conversion gain, LO 930 MHz (project) | at least 6 dB | 11.9 dB | ff_hot | conversion | extracted core | 5.9 dB | met |
 | IF bandwidth, -3 dB against 2 MHz | at least 8 MHz | 11.3 MHz | ss_cold, 85 C | conversion | extracted core | 3.3 MHz | met |
 | Phase margin, worst of four loops | at least 55 deg | 61.9 deg | ff_hot, 85 C | stability | extracted core | 6.9 deg | met |
 | Power-up settling, later of ramp and outputs at VDD | at most 10 us | 0.92 us | ss_cold, -40 C | startup | extracted core | 9.1 us | met |
-| Supply rejection at 1 MHz, worst of 5 mismatch samples at every corner | at least 40 dB | 48.3 dB | ss_cold, sample 3 | psrr | extracted core | 8.3 dB | met |
+| Supply rejection at 1 MHz, worst of 5 mismatch samples at every corner | at least 40 dB | 48.4 dB | ss_cold, sample 2 | psrr | extracted core | 8.4 dB | met |
 | Supply current, LO 915 MHz | at most 15 mA | 10.7 mA | tt | current | extracted core | 4.3 mA | met |
-| Output offset, worst of 10 mismatch samples at every corner (project) | at most 40 mV | 35.4 mV | ss_cold, sample 10 | irr | extracted core | 4.6 mV | met |
+| Model image rejection less the transistors', 2 mismatch samples at every corner | -4 to +4 dB | +0.30 dB (-0.04 to +0.30) | ss_cold, sample 1 | model | model and extracted core | 3.7 dB | met |
+| Output offset, worst of 10 mismatch samples at every corner (project) | at most 40 mV | 29.5 mV | tt, sample 1 | irr | extracted core | 10.5 mV | met |
 | LO phase gap at the switch threshold, LO 930 MHz (project) | at least 15 ps | 26.7 ps | ff_hot | lo_drive | extracted switch core | 11.7 ps | met |
 | Noise figure, double sideband at 4 MHz, an estimate (stretch) | at most 20 dB | 31.3 dB | ff_hot | noise | extracted filter | -11.3 dB | missed, gates nothing, pending |
-| Model against transistors | within 4 dB | none | | model | | | not built, pending |
 
-The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. With the core extracted it reads 71.0 dB, against about 92 dB on the schematic. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold; which of them sets the figure was not traced. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It missed its stretch limit after three recorded attempts (design note "Amplifier noise at 4 MHz"), and it stands in `signoff/pending` with its best figure.
+The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. With the core extracted it reads 70.9 dB, against 96.0 dB on the schematic. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It missed its stretch limit after three recorded attempts (design note "Amplifier noise at 4 MHz"), and it stands in `signoff/pending` with its best figure.
+
+### Model
+
+The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 with complex errors, each taken from a block analysis of the whole-circuit netlist at the same corner and on the same mismatch draw: eRF from an .ac with the LO held, read at the filter outputs at the image frequency; eLO from a short transient of the four drivers with the bench LO, as the fundamental of each gate's overdrive above the switch threshold; and eMIX from two short transients with the LO running and an ideal four-phase set at the follower gates, one for each sequence, so that each amplifier sees the mixer's translated source impedance. Every deck prints the same device parameter, and the bench fails if two differ. The `model` bench then runs the whole-circuit irr deck on the same sample and prints both figures, their floors, and the three errors beside the transistors' own leak.
+
+| Corner | Sample | Model | Transistors | Delta | Transistors' floor | Block CPU | Whole-circuit CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 52.36 dB | 52.07 dB | +0.29 dB | 96.0 dB | 111 s | 310 s |
+| tt | 2 | 61.28 dB | 61.32 dB | -0.04 dB | 97.4 dB | 112 s | 315 s |
+| ss_cold | 1 | 53.10 dB | 52.80 dB | +0.30 dB | 87.7 dB | 119 s | 294 s |
+| ss_cold | 2 | 60.91 dB | 60.72 dB | +0.19 dB | 88.4 dB | 120 s | 275 s |
+| ff_hot | 1 | 52.29 dB | 52.03 dB | +0.26 dB | 103.3 dB | 108 s | 270 s |
+| ff_hot | 2 | 62.71 dB | 62.75 dB | -0.04 dB | 105.3 dB | 94 s | 266 s |
+
+Every whole-circuit sample sits at least 27 dB above its floor, so the bench's transient runs with the irr bench's own settings. `make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). Over 200 mismatch draws at tt and 433.92 MHz the model gives 40.8 dB at worst, 43.7 dB at the 1st percentile and 53.2 dB at the median, against the 35 dB limit, and the lowest twenty draws sit 29 dB or more above their floors. Without mismatch it meets the extracted transistors at tt within 1.3 dB across the band (81.2 against 82.3 dB at 300 MHz, 71.5 against 70.9 dB at 433.92 MHz, 63.9 against 63.6 dB at 930 MHz; irr bench at tt, `--at flo=300e6,930e6`). The draws at ss_cold and ff_hot are not run yet.
 
 ### Drawn cells
 
@@ -43,7 +58,7 @@ The typical image rejection is a lower bound, although it sits far below the flo
 | ppf | 202,500 um2 | clean | match | wrong-sequence rejection, 300 to 930 MHz: 46.7 dB worst (tt), at least 40 dB | 2526 fF | 710 fF of bottom-plate and wire loads |
 | mixer_core | 1,104 um2 | clean | match | I/Q spread of the path on-resistance: 0.045% worst (tt), at most 0.25% | 323 fF | none inside the cell (the 280 fF between cells stays in the top cell) |
 
-The filter's extracted wiring includes about 1.48 pF that Magic counts across the MIM capacitors (metal 4 over metal 3), equal on every phase, which lowers each pole by about 4%. The planted layout fault (one filter output routed long, about 23 fF more on R0) keeps LVS clean and is caught by the filter's own row, which it takes to 38.6 dB at tt in the same run. The layouts are pictured in `doc/layout_ppf.png` and `doc/layout_mixer_core.png` (`make pictures`).
+The filter's extracted wiring includes about 1.48 pF that Magic counts across the MIM capacitors (metal 4 over metal 3), equal on every phase, which lowers each pole by about 4%. Three planted faults are caught in the same run. The layout fault (one filter output routed long, about 23 fF more on R0) keeps LVS clean, and the filter's own row falls to 38.6 dB at tt. One filter resistor given the next stage's length in both the schematic and the layout script moves the model's RF error and takes the same row to 30.7 dB. The CMFB's sense-pole capacitors tied to VSS in place of the outputs take the phase margin to 23.0 degrees (design note "Planted circuit faults"). The layouts are pictured in `doc/layout_ppf.png` and `doc/layout_mixer_core.png` (`make pictures`).
 
 ### Crossed corners
 
@@ -51,19 +66,20 @@ Each block's shortest bench was run once, outside CI, at twelve crossings of pro
 
 ### CPU time
 
-CPU minutes of each bench in the CI run above, with the core extracted, beside the first cut's figures on the schematic. Each run is one single-threaded ngspice process, and its minutes were read from the run folders by `tools/run_minutes.py`. The whole of `.ci/run` took 83.8 minutes of wall time on the machine's 8 cores (609 CPU minutes), well over the 30 minutes that CI aims at. What took the time is the extracted switch core: its extraction holds each switch as four separate fingers and couples the LO phases into the RF nodes and the amplifier inputs, and the whole-circuit transients run about 3.7 times slower than on the schematic. The image-rejection and supply-rejection runs with mismatch, whose sample counts the specification sets, take 512 of the 612 minutes. The two drawn cells' configurations took 1.5 minutes together. On a machine with fewer cores the run would not fit CI's limit, so a cheaper netlist of the switch core is the first open item.
+CPU minutes of each bench in the CI run above, read from the run folders by `tools/run_minutes.py` as the time from each run's command file to its last file. Each run is one single-threaded ngspice process, or for the model bench its decks one after another. The whole of `.ci/run` took 49.7 minutes of wall time on the machine's 8 cores, over the 30 minutes that CI aims at, and `make model` ran beside it at the lowest priority, so the minutes are a little high. What takes the time is the whole-circuit transients with mismatch, whose sample counts the specification sets: the irr bench's 31 runs and the psrr bench's 15 take 280 of the 363 minutes, and the model bench's six samples 41. The switch core is simulated with its fingers merged, which cut the irr run by 31% against Magic's netlist of separate fingers (design note "Switch core netlist with merged fingers"). The two drawn cells' configurations take under a minute together.
 
-| Bench | Runs | CPU minutes, extracted core | CPU minutes, first cut on the schematic |
-|---|---|---|---|
-| irr | 31 | 334.1 | 100.3 |
-| psrr | 15 | 178.3 | 40.7 |
-| conversion | 12 | 94.1 | 23.1 |
-| current | 1 | 2.9 | 0.7 |
-| startup | 6 | 1.4 | 0.4 |
-| stability | 6 | 1.0 | 0.2 |
-| lo_drive | 3 | 0.2 | |
-| noise | 3 | 0.1 | under 0.1 |
-| all | 77 | 612.1 | 165.5 |
+| Bench | Runs | CPU minutes, extracted core (66f5dac) | Extracted core with separate fingers (70541d7) | First cut on the schematic |
+|---|---|---|---|---|
+| irr | 31 | 197.3 | 334.1 | 100.3 |
+| psrr | 15 | 82.6 | 178.3 | 40.7 |
+| model | 6 | 40.7 | | |
+| conversion | 12 | 39.5 | 94.1 | 23.1 |
+| current | 1 | 1.4 | 2.9 | 0.7 |
+| startup | 6 | 0.6 | 1.4 | 0.4 |
+| stability | 6 | 0.7 | 1.0 | 0.2 |
+| lo_drive | 3 | 0.1 | 0.2 | |
+| noise | 3 | 0.1 | 0.1 | under 0.1 |
+| all | 83 | 362.9 | 612.1 | 165.5 |
 
 ## Running it
 
@@ -81,7 +97,15 @@ Run every test and sign off every configuration (this is what CI runs):
 make test
 ```
 
-`make` alone netlists the schematics into `build/schematic/`, and `make layout` draws the two layouts into `build/layout/`. While you work on one bench, `signoff sim signoff/arnquad.toml BENCH --corner tt --samples 0` runs it at one corner without its mismatch samples, and `--schematic` runs it on the schematics of the drawn cells.
+`make` alone netlists the schematics into `build/schematic/`, and `make layout` draws the two layouts into `build/layout/` and merges the switch core's extracted fingers. While you work on one bench, `signoff sim signoff/arnquad.toml BENCH --corner tt --samples 0` runs it at one corner without its mismatch samples, and `--schematic` runs it on the schematics of the drawn cells.
+
+`make model` runs the model's block analyses, never the whole-circuit transient: the band (300, 433.92, 600 and 930 MHz) at the three corners without mismatch, then `DRAWS` mismatch draws (200 by default) at 433.92 MHz at each corner of `MODEL_CORNERS`. It writes `doc/model/band.csv`, `draws.csv` and `summary.md`, failures included, with the commands that made them. A draw takes about two CPU minutes. The filter's design aid prints the least wrong-sequence rejection and the most loss of an ideal RC filter wired as `ppf`:
+
+```
+PYTHONPATH=python python3 -m arnquad.model polyphase --r 200 320 510 820 --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6
+```
+
+`make datasheet` writes `doc/datasheet.md` and its plots from the runs that it names (it needs matplotlib).
 
 ## Ports
 
@@ -122,6 +146,7 @@ The benches in `benches/` are plain ngspice decks that load each block with its 
 | startup | arnquad | Whole circuit, LO held: 1 us supply ramp, then a run with every output started at VDD | settle_us (the later of the two) |
 | noise | arnquad | Two .noise runs: RF side at the LO frequency, one amplifier at 4 MHz | nf_dsb_db (an estimate), noise_gain |
 | lo_drive | arnquad | Four drivers into the switch core and its wiring, LO at 930 MHz | rise_ps, ontime_pct, gap_ps |
+| model | arnquad | Block analyses of one sample (.ac and .op with the LO held, drivers, two short eMIX transients), the model, then the irr deck on the same sample | irr_model_db, irr_transistor_db, irr_floor_db, irr_delta_db, the complex errors |
 | rejection | ppf | The extracted filter from the 100 ohm source, each output loaded by a follower's gate, .ac over 300 to 930 MHz | rejection_db |
 | ron | mixer_core | The extracted switch core with each phase held in turn, channel at VCM, wire resistance extracted | path_spread_pct, ron_max_ohm |
 
@@ -129,4 +154,4 @@ The irr bench prints the floor of its own projection, taken from the empty frequ
 
 ## Open items
 
-What is not built or not met yet stands in `signoff/pending`, which CI prints at the end of every run: the model and its agreement row, the two planted circuit faults, the datasheet, and the stretch noise row, and a cheaper netlist of the extracted switch core for CI's time. The design notes in `doc/notes/` record each design failure with its cause and fix, and `doc/design_review.rst` holds the review findings with the runs that cover them.
+What is not built or not met yet stands in `signoff/pending`, which CI prints at the end of every run. The stretch noise row missed its limit after three recorded attempts and stays there with its best figure. `make model` has run its 200 mismatch draws at tt only, because each draw's block analyses take about two CPU minutes; the draws at ss_cold and ff_hot stand in `signoff/pending` as `model_draws`. The design notes in `doc/notes/` record each design failure with its cause and fix, and `doc/design_review.rst` holds the review findings with the runs that cover them. The datasheet is `doc/datasheet.md`, generated by `make datasheet` from the CI run above, the runs it names, and `doc/model/`.

@@ -21,6 +21,15 @@ The figure is the worst wrong-sequence rejection of the extracted filter over 30
 | ss_cold | 46.85 dB | 30.66 dB |
 | ff_hot | 46.94 dB | 32.96 dB |
 
+The fault moves the model's RF error, which the model bench takes from the filter outputs at the image frequency. Run at tt without mismatch and without the whole-circuit transient (`signoff sim signoff/arnquad.toml model --corner tt --samples 0 --at whole=0`, in a copy with the patch applied and rebuilt):
+
+| | eRF | Model image rejection |
+|---|---|---|
+| Clean | -0.004% gain, -0.21 deg | 71.5 dB |
+| With the fault | -1.18% gain, +1.19 deg | 74.3 dB |
+
+The RF error grows about sixfold, but the model's rejection moves by only 2.8 dB, and upward, because the product term eRF eLO / 2 is still smaller than the direct term eMIX and adds to it at an angle.
+
 The whole circuit's image rejection is not the row for this fault. The filter's sequence error enters it only through its product with the mixer's quadrature error, so the filter's own row is the one that moves.
 
 ### Smaller slips that the row misses
