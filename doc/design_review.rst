@@ -109,11 +109,14 @@ built yet, the row says so and the part stands in ``signoff/pending``.
        model bench, the block analyses, the extracted core and the planted faults. A fault aimed at
        the image-rejection row with mismatch alone would rerun 30 transients.
      - high
-     - Every fault aims at a short row without samples (the planted layout fault at the filter's own
-       row); the drawn cells' configurations run in under a minute each; CPU minutes per bench are
-       measured again on the extracted core; a shorter settling time was tried and refused because
-       the floor of the projection rose by 15 dB (design note on the image-rejection floor).
-     - The README's table of CPU minutes per bench and the wall time of CI
+     - Every fault aims at a short row without samples (the three planted faults at the filter's own
+       row and the phase margin); the drawn cells' configurations run in under a minute each; the
+       switch core is simulated with its extracted fingers merged; a shorter settling time was tried
+       and refused because the floor of the projection rose by 15 dB (design note on the
+       image-rejection floor). The budget still does not close: the mismatch samples that the
+       specification sets hold CI near 50 minutes on eight cores.
+     - The README's table of CPU minutes per bench: 363 CPU minutes and 49.7 minutes of wall time
+       on eight cores for the run at commit 66f5dac, of which the irr and psrr samples take 280
    * - 12
      - The planted faults as first described are not caught
      - Capacitance-only extraction has no wire resistance, so a long wire moves no on-resistance. A
