@@ -6,6 +6,8 @@ The model takes eRF, eLO and eMIX from block analyses of each corner and mismatc
 
 | Corner | Draws | Failed | Worst | 1st percentile | Median | Least floor margin | Noise estimate (median) |
 |---|---|---|---|---|---|---|---|
+| ff_hot | 200 | 0 | 40.7 dB | 43.7 dB | 53.1 dB | 7.2 dB, 7 within 20 dB | 29.0 dB |
+| ss_cold | 200 | 0 | 40.2 dB | 42.8 dB | 52.9 dB | 7.9 dB, 13 within 20 dB | 26.9 dB |
 | tt | 200 | 0 | 40.8 dB | 43.7 dB | 53.2 dB | 2.8 dB, 9 within 20 dB | 28.0 dB |
 
 ## Band without mismatch
@@ -41,7 +43,7 @@ Ideal filter wired as ppf, driven differentially from an ideal source:
 
 ```
 signoff sim signoff/arnquad.toml model --at whole=0 -j 8 --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,433.92e6,600e6,930e6 --out build/model/band
-signoff sim signoff/arnquad.toml model --at whole=0 -j 8 --corner CORNER --samples 200 --out build/model/draws-CORNER  (CORNER = tt)
+signoff sim signoff/arnquad.toml model --at whole=0 -j 8 --corner CORNER --samples 200 --out build/model/draws-CORNER  (CORNER = tt ss_cold ff_hot)
 PYTHONPATH=python /opt/eda/bin/python3 -m arnquad.model polyphase --r 200 320 510 820 --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6
 PYTHONPATH=python /opt/eda/bin/python3 -m arnquad.model polyphase --r 260 416 663 1066  --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6
 PYTHONPATH=python /opt/eda/bin/python3 -m arnquad.model polyphase --r 140 224 357 574  --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6
