@@ -115,8 +115,8 @@ built yet, the row says so and the part stands in ``signoff/pending``.
        and refused because the floor of the projection rose by 15 dB (design note on the
        image-rejection floor). The budget still does not close: the mismatch samples that the
        specification sets hold CI near 50 minutes on eight cores.
-     - The README's table of CPU minutes per bench: 363 CPU minutes and 49.7 minutes of wall time
-       on eight cores for the run at commit 66f5dac, of which the irr and psrr samples take 280
+     - The README's table of CPU minutes per bench: 334 CPU minutes and 46.8 minutes of wall time
+       on eight cores for the run at commit 538ac3b, of which the irr and psrr samples take 246.
    * - 12
      - The planted faults as first described are not caught
      - Capacitance-only extraction has no wire resistance, so a long wire moves no on-resistance. A

@@ -15,7 +15,7 @@ IREF 10 uA ----------------------- bias ------------- VB, VBN, VBP, VBPC, VBNC, 
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 66f5dac, which ran `signoff run` on each configuration in `signoff/` and ended SIGNOFF PASS on all three. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only; the switch fingers merged after extraction) and every other cell from its schematic. "Model" is the Python model of I/Q errors, fed by block analyses of the same netlist. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 538ac3b, which ran `signoff run` on each configuration in `signoff/` and ended SIGNOFF PASS on all three. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only; the switch fingers merged after extraction) and every other cell from its schematic. "Model" is the Python model of I/Q errors, fed by block analyses of the same netlist. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
 
 | Row | Limit | Worst | Where | Bench | Netlist | Margin | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,12 +42,12 @@ The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 wit
 
 | Corner | Sample | Model | Transistors | Delta | Transistors' floor | Block CPU | Whole-circuit CPU |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 52.36 dB | 52.07 dB | +0.29 dB | 96.0 dB | 111 s | 310 s |
-| tt | 2 | 61.28 dB | 61.32 dB | -0.04 dB | 97.4 dB | 112 s | 315 s |
-| ss_cold | 1 | 53.10 dB | 52.80 dB | +0.30 dB | 87.7 dB | 119 s | 294 s |
-| ss_cold | 2 | 60.91 dB | 60.72 dB | +0.19 dB | 88.4 dB | 120 s | 275 s |
-| ff_hot | 1 | 52.29 dB | 52.03 dB | +0.26 dB | 103.3 dB | 108 s | 270 s |
-| ff_hot | 2 | 62.71 dB | 62.75 dB | -0.04 dB | 105.3 dB | 94 s | 266 s |
+| tt | 1 | 52.36 dB | 52.07 dB | +0.29 dB | 96.0 dB | 117 s | 338 s |
+| tt | 2 | 61.28 dB | 61.32 dB | -0.04 dB | 97.4 dB | 111 s | 321 s |
+| ss_cold | 1 | 53.10 dB | 52.80 dB | +0.30 dB | 87.7 dB | 109 s | 321 s |
+| ss_cold | 2 | 60.91 dB | 60.72 dB | +0.19 dB | 88.4 dB | 111 s | 318 s |
+| ff_hot | 1 | 52.29 dB | 52.03 dB | +0.26 dB | 103.3 dB | 101 s | 320 s |
+| ff_hot | 2 | 62.71 dB | 62.75 dB | -0.04 dB | 105.3 dB | 101 s | 292 s |
 
 Every whole-circuit sample sits at least 27 dB above its floor, so the bench's transient runs with the irr bench's own settings. `make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). Over 200 mismatch draws a corner at 433.92 MHz the model gives, against the 35 dB limit:
 
@@ -57,7 +57,7 @@ Every whole-circuit sample sits at least 27 dB above its floor, so the bench's t
 | ss_cold | 200 | 0 | 40.2 dB | 42.8 dB | 52.9 dB | 35.2 dB or more |
 | ff_hot | 200 | 0 | 40.7 dB | 43.7 dB | 53.1 dB | 41.5 dB or more |
 
-The worst draw is the same seed (111) at every corner: mismatch, not the corner, sets the spread. Without mismatch the model meets the extracted transistors at tt within 1.3 dB across the band (81.2 against 82.3 dB at 300 MHz, 71.5 against 70.9 dB at 433.92 MHz, 63.9 against 63.6 dB at 930 MHz; irr bench at tt, `--at flo=300e6,930e6`).
+The worst draw is the same seed (111) at every corner: mismatch, not the corner, sets the spread. Without mismatch the model meets the extracted transistors within 1.7 dB across the band at every corner (model against transistors: tt 81.2 against 82.3 dB at 300 MHz, 71.5 against 70.9 dB at 433.92 MHz, 63.9 against 63.6 dB at 930 MHz; ss_cold 77.8 against 77.7 dB at 300 MHz, 63.9 against 63.6 dB at 930 MHz; ff_hot 80.4 against 78.7 dB at 300 MHz, 62.8 against 62.4 dB at 930 MHz; transistors from the irr bench without mismatch, `signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,930e6`, and the CI run at 433.92 MHz, run H and run A of the datasheet).
 
 ### Drawn cells
 
@@ -74,20 +74,20 @@ Each block's shortest bench was run once, outside CI, at twelve crossings of pro
 
 ### CPU time
 
-CPU minutes of each bench in the CI run above, read from the run folders by `tools/run_minutes.py` as the time from each run's command file to its last file. Each run is one single-threaded ngspice process, or for the model bench its decks one after another. The whole of `.ci/run` took 49.7 minutes of wall time on the machine's 8 cores, over the 30 minutes that CI aims at, and `make model` ran beside it at the lowest priority, so the minutes are a little high. What takes the time is the whole-circuit transients with mismatch, whose sample counts the specification sets: the irr bench's 31 runs and the psrr bench's 15 take 280 of the 363 minutes, and the model bench's six samples 41. The switch core is simulated with its fingers merged, which cut the irr run by 31% against Magic's netlist of separate fingers (design note "Switch core netlist with merged fingers"). The two drawn cells' configurations take under a minute together.
+CPU minutes of each bench in the CI run above, read from the run folders by `tools/run_minutes.py` as the time from each run's command file to its last file. Each run is one single-threaded ngspice process, or for the model bench its decks one after another. The whole of `.ci/run` took 46.8 minutes of wall time on the machine's 8 cores with nothing else running, over the 30 minutes that CI aims at. What takes the time is the whole-circuit transients with mismatch, whose sample counts the specification sets: the irr bench's 31 runs and the psrr bench's 15 take 246 of the 334 minutes, and the model bench's six samples 43. The switch core is simulated with its fingers merged, which cut the irr run by 31% against Magic's netlist of separate fingers (design note "Switch core netlist with merged fingers"). The two drawn cells' configurations take under a minute together. The run at 66f5dac, with `make model` beside it at the lowest priority, took 363 CPU minutes in 49.7 minutes.
 
-| Bench | Runs | CPU minutes, extracted core (66f5dac) | Extracted core with separate fingers (70541d7) | First cut on the schematic |
+| Bench | Runs | CPU minutes, extracted core (538ac3b) | Extracted core with separate fingers (70541d7) | First cut on the schematic |
 |---|---|---|---|---|
-| irr | 31 | 197.3 | 334.1 | 100.3 |
-| psrr | 15 | 82.6 | 178.3 | 40.7 |
-| model | 6 | 40.7 | | |
-| conversion | 12 | 39.5 | 94.1 | 23.1 |
+| irr | 31 | 159.6 | 334.1 | 100.3 |
+| psrr | 15 | 86.4 | 178.3 | 40.7 |
+| model | 6 | 43.1 | | |
+| conversion | 12 | 42.2 | 94.1 | 23.1 |
 | current | 1 | 1.4 | 2.9 | 0.7 |
-| startup | 6 | 0.6 | 1.4 | 0.4 |
-| stability | 6 | 0.7 | 1.0 | 0.2 |
+| startup | 6 | 0.7 | 1.4 | 0.4 |
+| stability | 6 | 0.6 | 1.0 | 0.2 |
 | lo_drive | 3 | 0.1 | 0.2 | |
 | noise | 3 | 0.1 | 0.1 | under 0.1 |
-| all | 83 | 362.9 | 612.1 | 165.5 |
+| all | 83 | 334.0 | 612.1 | 165.5 |
 
 ## Running it
 
