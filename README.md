@@ -57,7 +57,7 @@ Every whole-circuit sample sits at least 27 dB above its floor, so the bench's t
 | ss_cold | 200 | 0 | 40.2 dB | 42.8 dB | 52.9 dB | 35.2 dB or more |
 | ff_hot | 200 | 0 | 40.7 dB | 43.7 dB | 53.1 dB | 41.5 dB or more |
 
-The worst draw is the same seed (111) at every corner: mismatch, not the corner, sets the spread. Without mismatch the model meets the extracted transistors within 1.7 dB across the band at every corner (model against transistors: tt 81.2 against 82.3 dB at 300 MHz, 71.5 against 70.9 dB at 433.92 MHz, 63.9 against 63.6 dB at 930 MHz; ss_cold 77.8 against 77.7 dB at 300 MHz, 63.9 against 63.6 dB at 930 MHz; ff_hot 80.4 against 78.7 dB at 300 MHz, 62.8 against 62.4 dB at 930 MHz; transistors from the irr bench without mismatch, `signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,930e6`, and the CI run at 433.92 MHz, run H and run A of the datasheet).
+The first five columns are those of `doc/model/summary.md`; the last is the least of floor_db less irr_model_db over the twenty lowest draws of each corner in `doc/model/draws.csv`, computed from that file by a one-off script that is not in the project, because the summary's own floor column gives the least margin over all draws, which falls on draws far above the limit. The worst draw is the same seed (111) at every corner: mismatch, not the corner, sets the spread. Without mismatch the model meets the extracted transistors within 1.7 dB across the band at every corner (model against transistors: tt 81.2 against 82.3 dB at 300 MHz, 71.5 against 70.9 dB at 433.92 MHz, 63.9 against 63.6 dB at 930 MHz; ss_cold 77.8 against 77.7 dB at 300 MHz, 63.9 against 63.6 dB at 930 MHz; ff_hot 80.4 against 78.7 dB at 300 MHz, 62.8 against 62.4 dB at 930 MHz; transistors from the irr bench without mismatch, `signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,930e6`, and the CI run at 433.92 MHz, run H and run A of the datasheet).
 
 ### Drawn cells
 
