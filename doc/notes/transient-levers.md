@@ -1,0 +1,119 @@
+# Cheaper whole-circuit transients
+
+The irr, psrr and conversion benches now run their transients with the KLU solver and a relative tolerance of 1e-3, and psrr and conversion with a 40 ps ceiling on the step, as irr already had. The tones, window, settling, edges, source, loads and sample counts are unchanged. Each bench sets these on its own `.option` line above its `.tran` line. signoff writes the configuration's `reltol=1e-4` at the top of every run, and the deck's later `.option reltol=1e-3` takes its place, as the options that ngspice echoes after the run show. The model bench runs `benches/irr.sp` for its whole-circuit sample, so it takes the same settings.
+
+Together the settings cut the time points by 39% on irr and by about 45% on psrr and conversion, and the Newton iterations by 44 to 50%. No figure moved by more than 0.44 dB, 0.02 dB of gain, 0.005 MHz of bandwidth or 0.06 mV of offset.
+
+## Method
+
+Each bench was first run through signoff at the point to be measured, and the rendered deck (`run.sp`) of that run was copied into a folder of its own under `build/levers/cases/`. Each lever was added to the copy just above its `.tran` line, and `rusage all` and `option` were added after each `run`. The copy was then run with the start-up file that signoff writes:
+
+```
+SPICE_USERINIT_DIR=build/levers/base-irr-tt/spice PDK=sky130A /usr/bin/time -v -o time.txt stdbuf -oL ngspice -b run.sp > run.log
+PYTHONPATH=python python3 -m arnquad.irr build/levers/cases/irr-tt-base
+```
+
+The psrr and conversion copies were read with `arnquad.psrr` and `arnquad.conversion` in the same way. The signoff runs that gave the decks were:
+
+```
+signoff sim signoff/arnquad.toml irr --corner tt --samples 0 -j 1 --out build/levers/base-irr-tt
+signoff sim signoff/arnquad.toml psrr --corner ss_cold --samples 2 -j 3 --out build/levers/base-psrr-ss
+signoff sim signoff/arnquad.toml conversion --corner ss_cold --at temp=85 --at flo=433.92e6 --samples 0 -j 1 --out build/levers/base-conv-ss85
+```
+
+Sample N of a mismatch row runs with `.option seed=N` and `.param MC_MM_SWITCH=1`. The deck of irr sample 10 at ss_cold was made from the header of the psrr deck of sample 2 at ss_cold with the seed set to 10, the body of the irr deck, and the psrr deck's lines after `.endc`. Note that signoff writes the corner's parameters (vdd and the mismatch switch among them) a second time after `.endc`, and the last one wins, so a deck that keeps the tail of another corner's run silently runs at that corner's supply without mismatch. A first copy that kept the tail of the tt run gave 71.3 dB at ss_cold sample 10.
+
+Every copy of a committed deck gave exactly signoff's figure for the same run: irr at tt 70.8629 dB, psrr at ss_cold sample 2 48.3936 dB, and conversion at ss_cold and 85 C 13.546 dB and 11.265 MHz. The hand-made deck of irr sample 10 at ss_cold gave 46.5137 dB, against the 46.5 dB of that sample in the last CI run.
+
+CPU is the user and system time of the ngspice process. Time points are the lines of the wrdata record, which equal the length of the time vector (ngspice's "Accepted timepoints"). For irr they are given for the wanted and the image run, which had equal counts throughout. The runs shared the machine's eight cores with other work, up to five of these at once, and two runs of the same deck differed by up to 23% in CPU (conversion 107.5 and 87.4 s, irr at tt 195.7 and 175.8 s). The iteration counts do not depend on the load.
+
+## Measurements
+
+Only irr prints a floor. The psrr and conversion extractors print none, so their rows have no floor to judge.
+
+### irr
+
+| Lever | Corner, sample | CPU | Time points | irr_db | irr_floor_db | Floor less figure | gain_db | offset_mv |
+|---|---|---|---|---|---|---|---|---|
+| Committed | tt, none | 195.7 s, 175.8 s | 78,943 | 70.8629 | 100.0010 | 29.14 dB | 14.5016 | 6.2081 |
+| KLU | tt, none | 159.7 s, 166.0 s | 78,943 | 70.8629 | 100.0010 | 29.14 dB | 14.5016 | 6.2081 |
+| reltol 1e-3 | tt, none | 96.4 s | 48,592 | 70.6592 | 99.0839 | 28.42 dB | 14.4994 | 6.1528 |
+| KLU and reltol 1e-3 | tt, none | 106.9 s | 48,592 | 70.6592 | 99.0839 | 28.42 dB | 14.4994 | 6.1528 |
+| Committed | ss_cold, 10 | 202.5 s | 78,943 | 46.5137 | 95.8424 | 49.33 dB | 14.9456 | 12.8576 |
+| KLU | ss_cold, 10 | 182.9 s | 78,943 | 46.5137 | 95.8424 | 49.33 dB | 14.9456 | 12.8576 |
+| reltol 1e-3 | ss_cold, 10 | 115.3 s | 47,985 | 46.5044 | 95.7909 | 49.29 dB | 14.9419 | 12.8128 |
+| KLU and reltol 1e-3 | ss_cold, 10 | 108.9 s | 47,985 | 46.5044 | 95.7909 | 49.29 dB | 14.9419 | 12.8128 |
+
+The irr bench already runs with a 40 ps ceiling (design note "Image-rejection floor at the typical corner"), so the third lever does not apply to it.
+
+### psrr
+
+| Lever | Corner, sample | CPU | Time points | psrr_i_db | psrr_q_db | psrr_db |
+|---|---|---|---|---|---|---|
+| Committed | ss_cold, 2 | 184.1 s | 150,185 | 56.9626 | 48.3936 | 48.3936 |
+| KLU | ss_cold, 2 | 166.0 s | 150,185 | 56.9626 | 48.3936 | 48.3936 |
+| reltol 1e-3 | ss_cold, 2 | 111.7 s | 100,164 | 57.1645 | 48.1813 | 48.1813 |
+| 40 ps ceiling | ss_cold, 2 | 181.0 s | 135,240 | 56.9591 | 48.3911 | 48.3911 |
+| KLU and reltol 1e-3 | ss_cold, 2 | 91.9 s | 100,164 | 57.1645 | 48.1813 | 48.1813 |
+| reltol 1e-3 and 40 ps | ss_cold, 2 | 88.7 s | 82,171 | 56.6977 | 48.1892 | 48.1892 |
+| All three | ss_cold, 2 | 77.9 s, 78.1 s | 82,171 | 56.6977 | 48.1892 | 48.1892 |
+
+### conversion
+
+| Lever | Corner | CPU | Time points | gain_db | bw_mhz |
+|---|---|---|---|---|---|
+| Committed | ss_cold, 85 C | 107.5 s, 87.4 s | 85,117 | 13.5460 | 11.2648 |
+| KLU | ss_cold, 85 C | 109.5 s, 77.7 s | 85,117 | 13.5460 | 11.2648 |
+| reltol 1e-3 | ss_cold, 85 C | 76.8 s | 57,709 | 13.5500 | 11.2622 |
+| 40 ps ceiling | ss_cold, 85 C | 105.5 s | 75,301 | 13.5427 | 11.2640 |
+| KLU and reltol 1e-3 | ss_cold, 85 C | 58.0 s | 57,709 | 13.5500 | 11.2622 |
+| reltol 1e-3 and 40 ps | ss_cold, 85 C | 52.9 s | 46,771 | 13.5463 | 11.2613 |
+| All three | ss_cold, 85 C | 43.3 s | 46,771 | 13.5463 | 11.2613 |
+
+### The kept settings through signoff at tt
+
+Each changed bench was run once more through signoff at tt without mismatch, and each committed deck was copied from that run's `run.sp` with the two lines put back and run by hand as above. signoff's irr run at tt gave exactly the figures of the hand run with the same settings, and its conversion run at ss_cold and 85 C exactly those of the "all three" row (`signoff sim signoff/arnquad.toml conversion --corner ss_cold --at temp=85 --at flo=433.92e6 --samples 0 -j 1 --out build/levers/final-conversion-ss85`).
+
+```
+signoff sim signoff/arnquad.toml irr --corner tt --samples 0 -j 1 --out build/levers/final-irr
+signoff sim signoff/arnquad.toml psrr --corner tt --samples 0 -j 1 --out build/levers/final-psrr
+signoff sim signoff/arnquad.toml conversion --corner tt --samples 0 -j 1 --out build/levers/final-conversion
+```
+
+| Bench at tt | Point | Committed (by hand) | Time points | Kept settings (signoff) | Time points |
+|---|---|---|---|---|---|
+| irr | 433.92 MHz | 70.8629 dB, floor 100.0010 dB, 14.5016 dB, 6.2081 mV | 78,943 | 70.6592 dB, floor 99.0839 dB, 14.4994 dB, 6.1528 mV | 48,592 |
+| psrr | 433.92 MHz | I 72.3319 dB, Q 59.2887 dB | 153,207 | I 71.8883 dB, Q 59.3761 dB | 84,247 |
+| conversion | -40 C | 15.5040 dB, 14.9654 MHz | 91,702 | 15.5000 dB, 14.9645 MHz | 49,199 |
+| conversion | 85 C | 13.8723 dB, 13.8621 MHz | 89,881 | 13.8619 dB, 13.8658 MHz | 46,771 |
+| conversion | LO 300 MHz | 14.3661 dB, 15.5827 MHz | 73,256 | 14.3614 dB, 15.5817 MHz | 37,794 |
+| conversion | LO 930 MHz | 13.6198 dB, 13.5481 MHz | 157,514 | 13.6029 dB, 13.5528 MHz | 91,132 |
+
+The largest move is the psrr bench's I channel at tt, by 0.44 dB, 13 dB above the Q channel that sets the figure. The typical rejection fell by 0.20 dB and its floor by 0.92 dB, and it still sits 28.4 dB below the floor.
+
+The model bench holds the whole circuit's rejection at least 20 dB below its floor. With the kept settings the irr runs above leave 28.4 dB at tt without mismatch and 49.3 dB at ss_cold sample 10. The model bench itself, with its samples 1 and 2 at each corner, was not rerun.
+
+## Which levers were kept
+
+Every lever met the rule that no figure moves by more than 0.5 dB (0.1 dB of gain, 0.1 MHz of bandwidth, 0.5 mV of offset) and that the rejection stays at least 10 dB below its floor, so all three were kept and none was dropped.
+
+The relative tolerance carries most of the saving. It removed 39% of the time points on irr and a third on psrr and conversion, and 38 to 46% of the iterations.
+
+KLU gave exactly the same time points and figures as the default solver (ngspice 45 here uses Sparse 1.3 unless `.option klu` is given). In the runs with `rusage all`, device loading took about 70% of the transient and the matrix factorization about 17%. KLU cut the factorization by 14 to 26%, which with the solve is 3 to 5% of the run. In twelve pairs of runs with and without KLU, not all run at the same time, the CPU changed by +11% to -25%, -10% in the median, so its gain is of the order of the load's own spread. It was kept because it moves nothing.
+
+The 40 ps ceiling alone removed 10 to 12% of the time points and 7 to 9% of the iterations, and about 2% of the CPU in one run of each bench. With the relative tolerance at 1e-3 it removed a further 18 to 19% of the points and 15 to 16% of the iterations, because the looser tolerance lets the step grow to the ceiling more often. It was kept with the tolerance.
+
+## CI estimate
+
+The CI run at 538ac3b took 334 CPU minutes. The table scales each bench by the ratio of the measured CPU (the lower figure) and of the iteration counts (the higher) of the kept settings against the committed ones. The model bench's six whole-circuit irr runs took about 31.8 of its 43.1 minutes and are scaled as irr, and the rest of CI (2.7 minutes) is unchanged.
+
+| Bench | Runs | CPU minutes at 538ac3b | Ratio kept against committed | Estimate |
+|---|---|---|---|---|
+| irr | 31 | 159.6 | 0.54 to 0.58 | 86 to 93 min |
+| psrr | 15 | 86.4 | 0.42 to 0.51 | 37 to 44 min |
+| conversion | 12 | 42.2 | 0.44 to 0.58 | 19 to 25 min |
+| model | 6 | 43.1 | 0.54 to 0.58 on 31.8 min | 28 to 30 min |
+| rest | 19 | 2.7 | 1 | 2.7 min |
+| all | 83 | 334.0 | | 173 to 193 min |
+
+The conversion bench's ratio spans its LO at 930 MHz, where the time points fell by 42% against 45 to 48% at the other points. The estimate is to be replaced by the next CI run's own table.
