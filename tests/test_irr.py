@@ -64,6 +64,26 @@ def test_command_line_picks_the_worst_in_both_orders(tmp_path, capsys):
         assert float(printed["irr_db"]) == pytest.approx(expected_db(*ERRORS["a"]), abs=0.1)
 
 
+def test_floor_margin_is_the_floor_less_the_rejection():
+    low = irr.rejection(*pair("a"), WINDOW, IF_HZ)
+    high = irr.rejection(*pair("b"), WINDOW, IF_HZ)
+    result = irr.worst([high, low])
+    print(f"worst {result.irr_db:.3f} dB, floor {result.floor_db:.3f} dB, margin {irr.floor_margin_db(result):.3f} dB")
+    assert irr.floor_margin_db(result) == pytest.approx(min(low.floor_db, high.floor_db) - low.irr_db, abs=1e-9)
+    assert irr.floor_margin_db(irr.Rejection(70.0, 95.5, 1, 0)) == pytest.approx(25.5)
+    assert irr.floor_margin_db(irr.Rejection(89.0, 90.2, 1, 0)) < 10
+
+
+def test_command_line_prints_the_floor_margin_of_the_printed_figures(tmp_path, capsys):
+    for name in ("irr.txt", "wanted_a.dat", "image_a.dat", "wanted_b.dat", "image_b.dat"):
+        shutil.copy(CASES / name, tmp_path)
+    assert irr.main([str(tmp_path), "wanted_b.dat:image_b.dat", "wanted_a.dat:image_a.dat"]) == 0
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    print(printed)
+    assert printed["floor_margin_db"] == pytest.approx(printed["irr_floor_db"] - printed["irr_db"], abs=2e-4)
+    assert printed["floor_margin_db"] > 20
+
+
 def test_gain_of_a_known_tone():
     record = records.read_wrdata(CASES / "wanted_a.dat", ["i", "q"])
     amplitude = records.tone_amplitude(record.time, record.columns["i"], WINDOW, IF_HZ)

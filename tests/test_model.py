@@ -65,6 +65,32 @@ def test_signs_change_only_what_they_should():
     assert model.sequence_error(four_phase(-0.01, 0)) == pytest.approx(-model.sequence_error(four_phase(0.01, 0)), abs=2e-4)
 
 
+def test_term_shares_of_a_known_leak():
+    product, direct = model.term_shares(0.02, 0.04j, 0.0003)
+    print(f"product term {product:.2f}%, direct term {direct:.2f}% of a leak of {abs(model.image_leak(0.02, 0.04j, 0.0003)):.4g}")
+    assert product == pytest.approx(80, abs=1e-9)
+    assert direct == pytest.approx(60, abs=1e-9)
+    assert model.term_shares(0, 0.04j, 0.0003) == pytest.approx((0, 100))
+    assert model.term_shares(0.02, 0.04j, 0) == pytest.approx((100, 0))
+    assert all(math.isnan(share) for share in model.term_shares(0.02, 0.04j, -0.0004j))
+
+
+def test_floor_margin_takes_the_nearer_floor():
+    assert model.floor_margin_db(90.0, 60.0) == pytest.approx(30.0)
+    assert model.floor_margin_db(90.0, 60.0, 80.0, 65.0) == pytest.approx(15.0)
+    assert model.floor_margin_db(84.0, 61.0, 97.0, 61.3) == pytest.approx(23.0)
+
+
+def test_rf_error_of_a_set_at_the_filter_limit():
+    # A set whose wrong sequence is 40 dB under the right one, at any angle, reads |eRF| = 0.02
+    for angle in (0, 1.1, -2.5):
+        wrong = 0.01 * np.exp(1j * angle)
+        image = np.conj(1.7 * np.exp(0.4j) * (1 / model.QUARTER + wrong * model.QUARTER))
+        e_rf = model.rf_error(image)
+        print(f"wrong sequence at {math.degrees(angle):.0f} deg: eRF {e_rf:.5f}, |eRF| {abs(e_rf):.6f}")
+        assert abs(e_rf) == pytest.approx(2 * 10 ** (-40 / 20), rel=1e-9)
+
+
 def test_single_stage_at_its_pole_gives_exact_quadrature():
     ohms, hz = 1000.0, 433.92e6
     farads = 1 / (2 * math.pi * hz * ohms)
@@ -153,6 +179,63 @@ def test_summary_keeps_failed_draws(tmp_path, capsys):
     assert rows[0] == "# made by: draws"
     assert rows[-1].startswith("ss_cold,2,") and rows[-1].endswith("Timestep too small")
     assert "| ss_cold | 2 | 1 | 50.0 dB |" in (tmp_path / "out" / "summary.md").read_text()
+
+
+def write_result(folder, name, text):
+    place = folder / "spec" / "model" / name
+    place.mkdir(parents=True)
+    (place / ("model.json" if text.startswith("{") else "command.log")).write_text(text)
+
+
+def summary_arguments(tmp_path):
+    (tmp_path / "ppf.txt").write_text("rejection_db_min = 46.8\nloss_db_max = 6.4\n")
+    return ["summary", "--out", str(tmp_path / "out"), "--band", str(tmp_path / "band"), "--draws", str(tmp_path / "draws"),
+            "--band-command", "band", "--draws-command", "draws", "--filter-label", "nominal", "--filter-result", str(tmp_path / "ppf.txt"),
+            "--command", "make model"]
+
+
+def test_summary_shares_with_and_without_the_share_keys(tmp_path, capsys):
+    errors = '"e_rf": [0.02, 0], "e_lo": [0, 0.04], "e_mix": [0.0003, 0]'
+    common = '"corner": "tt", "flo_hz": 433.92e6, "irr_model_db": 72.0, "mix_floor_db": 95.0, "nf_dsb_estimate_db": 28.0'
+    draws = tmp_path / "draws"
+    write_result(tmp_path / "band", "tt_flo_433920000.0_whole_0.0", "{" + common + ", " + errors + ', "seed": ""}')
+    write_result(draws, "tt_whole_0.0_sample_1", "{" + common + ", " + errors + ', "seed": "1"}')
+    write_result(draws, "tt_whole_0.0_sample_2", "{" + common + ", " + errors + ', "seed": "2", "erf_abs": 0.02, '
+                 '"product_share_pct": 80.0, "direct_share_pct": 60.0, "floor_margin_db": 23.0}')
+    write_result(draws, "tt_whole_0.0_sample_3", "{" + common + ', "e_rf": [0.02, 0], "e_lo": [0, 0.04], "seed": "3"}')
+    write_result(draws, "tt_whole_0.0_sample_4", "error: ngspice failed on the mix deck: Timestep too small\n")
+    write_result(draws, "tt_whole_0.0", "{" + common + ", " + errors + ', "seed": ""}')
+    assert model.main(summary_arguments(tmp_path)) == 0
+    assert "left out 1 runs without a mismatch seed" in capsys.readouterr().out
+
+    # One row a seeded draw, shares from the three errors whether or not the keys are there
+    rows = [line.split(",") for line in (tmp_path / "out" / "draws.csv").read_text().splitlines()[1:]]
+    print("\n".join(",".join(row) for row in rows))
+    header = rows[0]
+    assert header[-3:] == ["product_share_pct", "direct_share_pct", "failure"]
+    by_seed = {row[1]: dict(zip(header, row)) for row in rows[1:]}
+    assert sorted(by_seed) == ["1", "2", "3", "4"]
+    for seed in ("1", "2"):
+        assert float(by_seed[seed]["product_share_pct"]) == pytest.approx(80)
+        assert float(by_seed[seed]["direct_share_pct"]) == pytest.approx(60)
+    for seed in ("3", "4"):
+        assert by_seed[seed]["product_share_pct"] == by_seed[seed]["direct_share_pct"] == ""
+    assert by_seed["4"]["failure"].endswith("Timestep too small")
+
+    text = (tmp_path / "out" / "summary.md").read_text()
+    print(text)
+    assert "| tt | 4 | 1 | 72.0 dB |" in text
+    assert "| tt | 2 | 2 | 80.00% (80.00 to 80.00) | 60.00% (60.00 to 60.00) |" in text
+
+
+def test_summary_says_where_no_share_is_recorded(tmp_path):
+    write_result(tmp_path / "band", "ss_cold_flo_433920000.0_whole_0.0", "error: ngspice failed on the held deck\n")
+    write_result(tmp_path / "draws", "ss_cold_whole_0.0_sample_1", '{"corner": "ss_cold", "seed": "1", "irr_model_db": 50.0, '
+                 '"mix_floor_db": 85.0, "nf_dsb_estimate_db": 28.0}')
+    assert model.main(summary_arguments(tmp_path)) == 0
+    text = (tmp_path / "out" / "summary.md").read_text()
+    print(text)
+    assert "| ss_cold | 0 | 1 | not recorded | not recorded |" in text
 
 
 def test_empty_bins_skip_dc_and_the_image():

@@ -64,6 +64,11 @@ def worst(rejections):
     return Rejection(lowest.irr_db, min(each.floor_db for each in rejections), lowest.wanted, lowest.leak)
 
 
+def floor_margin_db(result):
+    """How far the rejection sits below its floor. Under 10 dB the figure is only a lower bound."""
+    return result.floor_db - result.irr_db
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Image rejection of I + jQ from wanted and image runs")
     parser.add_argument("folder", type=Path, help="run folder with irr.txt and the wrdata records")
@@ -90,10 +95,11 @@ def main(argv=None):
         print(f"error: {error}")
         return 1
 
-    # Print the worst pair; a rejection within 10 dB of its floor is only a lower bound
+    # Print the worst pair
     result = worst(results)
     print(f"irr_db = {result.irr_db:.4f}")
     print(f"irr_floor_db = {result.floor_db:.4f}")
+    print(f"floor_margin_db = {floor_margin_db(result):.4f}")
     print(f"gain_db = {20 * math.log10(min(gains)):.4f}")
     print(f"offset_mv = {1e3 * max(abs(value) for value in offsets):.4f}")
     return 0

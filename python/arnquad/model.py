@@ -56,6 +56,25 @@ def image_rejection_db(e_rf, e_lo, e_mix):
     return math.inf if leak == 0 else 10 * math.log10(4 / leak ** 2)
 
 
+def term_shares(e_rf, e_lo, e_mix):
+    """The product term's and the direct term's magnitudes, each in percent of the leak's.
+
+    The terms add as vectors, so the two shares need not sum to 100.
+    """
+    leak = abs(image_leak(e_rf, e_lo, e_mix))
+    if leak == 0:
+        return math.nan, math.nan
+    return 100 * abs(e_rf * e_lo / 2) / leak, 100 * abs(e_mix) / leak
+
+
+def floor_margin_db(mix_floor_db, irr_model_db, irr_floor_db=None, irr_transistor_db=None):
+    """The lesser distance below its floor of the model's figure and, where it ran, the whole circuit's."""
+    margins = [mix_floor_db - irr_model_db]
+    if irr_floor_db is not None:
+        margins.append(irr_floor_db - irr_transistor_db)
+    return min(margins)
+
+
 def referred(ratio, lo_right, image_source, wanted_source):
     """An output's leak-to-wanted ratio in the frame of eRF eLO / 2.
 
@@ -232,6 +251,7 @@ def bench():
     e_rf_inputs = rf_error(held.image_m)
     e_mix, mix_floor_db, mix_gains = direct_error(mix, lo_right)
     irr_model_db = image_rejection_db(e_rf, e_lo, e_mix)
+    product_share, direct_share = term_shares(e_rf, e_lo, e_mix)
     blocks_cpu_s = runs.cpu_s
 
     # Estimate the noise figure
@@ -243,6 +263,7 @@ def bench():
     # Run the whole circuit on the same sample
     result = {"corner": sample.corner, "seed": sample.seed, "flo_hz": sample.flo_hz, "irr_model_db": irr_model_db,
               "mix_floor_db": mix_floor_db, "e_rf": e_rf, "e_lo": e_lo, "e_mix": e_mix, "nf_dsb_estimate_db": nf_db,
+              "erf_abs": abs(e_rf), "product_share_pct": product_share, "direct_share_pct": direct_share,
               "blocks_cpu_s": blocks_cpu_s}
     if sample.whole:
         settings, records, whole_run = blocks.whole(sample, runs)
@@ -254,6 +275,7 @@ def bench():
         result |= {"irr_transistor_db": transistors.irr_db, "irr_floor_db": transistors.floor_db,
                    "irr_delta_db": irr_model_db - transistors.irr_db, "leak": ratio, "e_transistors": e_transistors,
                    "whole_cpu_s": whole_run.cpu_s}
+    result["floor_margin_db"] = floor_margin_db(mix_floor_db, irr_model_db, result.get("irr_floor_db"), result.get("irr_transistor_db"))
     probe = blocks.check_probes(runs)
 
     # Print the errors, then the figures
@@ -287,11 +309,18 @@ def bench():
     print(f"mix_floor_db = {mix_floor_db:.4f}")
     print(f"mix_margin_db = {mix_floor_db - irr_model_db:.4f}")
     print(f"irr_model_db = {irr_model_db:.4f}")
+    print(f"erf_abs = {abs(e_rf):.6f}")
+    print(f"product_share_pct = {product_share:.4f}")
+    print(f"direct_share_pct = {direct_share:.4f}")
+    print("the shares are |eRF eLO / 2| and |eMIX| in percent of the model's leak |eRF eLO / 2 + eMIX|")
     if sample.whole:
         print(f"irr_transistor_db = {result['irr_transistor_db']:.4f}")
         print(f"irr_floor_db = {result['irr_floor_db']:.4f}")
         print(f"irr_delta_db = {result['irr_delta_db']:.4f}")
         print(f"whole_cpu_s = {result['whole_cpu_s']:.1f}")
+    else:
+        print("floor_margin_db is that of the model alone, as the whole circuit was not run")
+    print(f"floor_margin_db = {result['floor_margin_db']:.4f}")
     print(f"blocks_cpu_s = {blocks_cpu_s:.1f}")
     for name, margin in (("model", mix_floor_db - irr_model_db),
                          ("whole circuit", result.get("irr_floor_db", math.inf) - result.get("irr_transistor_db", 0))):
@@ -331,6 +360,19 @@ def error_columns(result):
     return columns
 
 
+def recorded_shares(result):
+    """The two shares from a result's eRF, eLO and eMIX, or None where any of them is not recorded."""
+    found = [result.get(name) for name in ("e_rf", "e_lo", "e_mix")]
+    if not all(isinstance(value, list) and len(value) == 2 for value in found):
+        return None
+    shares = term_shares(*(complex(*value) for value in found))
+    return None if any(math.isnan(share) for share in shares) else shares
+
+
+def share_text(values):
+    return f"{statistics.median(values):.2f}% ({min(values):.2f} to {max(values):.2f})"
+
+
 def write_csv(path, command, header, rows):
     with open(path, "w", newline="") as output:
         output.write(f"# made by: {command}\n")
@@ -348,7 +390,12 @@ def summary(arguments):
     output = Path(arguments.out)
     output.mkdir(parents=True, exist_ok=True)
     band = read_results([arguments.band])
-    draws = read_results(arguments.draws)
+
+    # Leave out runs without a seed, which the erf_abs row adds to each draws folder
+    found = read_results(arguments.draws)
+    draws = [result for result in found if result["seed"]]
+    if len(draws) < len(found):
+        print(f"left out {len(found) - len(draws)} runs without a mismatch seed from the draws")
     if not band and not draws:
         raise ModelError(f"no model results under {arguments.band} or {' '.join(arguments.draws)}")
     errors = ["e_rf_re", "e_rf_im", "e_lo_re", "e_lo_im", "e_mix_re", "e_mix_im"]
@@ -360,10 +407,10 @@ def summary(arguments):
     write_csv(output / "band.csv", arguments.band_command,
               ["corner", "flo_hz", "irr_model_db", *errors, "nf_dsb_estimate_db", "failure"], band_rows)
     draw_rows = [[result["corner"], result["seed"], number(result.get("irr_model_db", "")), number(result.get("mix_floor_db", "")),
-                  *map(number, error_columns(result)), result.get("failure", "")]
-                 for result in sorted(draws, key=lambda each: (each["corner"], int(each["seed"] or 0)))]
+                  *map(number, error_columns(result)), *map(number, recorded_shares(result) or ["", ""]), result.get("failure", "")]
+                 for result in sorted(draws, key=lambda each: (each["corner"], int(each["seed"])))]
     write_csv(output / "draws.csv", arguments.draws_command,
-              ["corner", "seed", "irr_model_db", "floor_db", *errors, "failure"], draw_rows)
+              ["corner", "seed", "irr_model_db", "floor_db", *errors, "product_share_pct", "direct_share_pct", "failure"], draw_rows)
 
     lines = ["# Image-rejection model over the band and mismatch", "",
              "The model takes eRF, eLO and eMIX from block analyses of each corner and mismatch draw and gives "
@@ -383,6 +430,20 @@ def summary(arguments):
         noise = statistics.median(result["nf_dsb_estimate_db"] for result in done)
         lines.append(f"| {corner} | {len(done) + failed} | {failed} | {min(rejection):.1f} dB | {percentile(rejection, 0.01):.1f} dB | "
                      f"{statistics.median(rejection):.1f} dB | {margin:.1f} dB, {close} within 20 dB | {noise:.1f} dB |")
+    lines += ["", "## Share of each term in the leak", "",
+              "Each share is a term's magnitude in percent of the model's leak |eRF eLO / 2 + eMIX|, from the draw's three errors. "
+              "The terms add as vectors, so the two shares need not sum to 100. A draw that failed, or whose result holds no "
+              "eRF, eLO or eMIX, has no share and is counted as not recorded.", "",
+              "| Corner | Draws with a share | Not recorded | Product term eRF eLO / 2, median (range) | Direct term eMIX, median (range) |",
+              "|---|---|---|---|---|"]
+    for corner in sorted({result["corner"] for result in draws}):
+        here = [result for result in draws if result["corner"] == corner]
+        shares = [found for found in map(recorded_shares, here) if found]
+        if not shares:
+            lines.append(f"| {corner} | 0 | {len(here)} | not recorded | not recorded |")
+            continue
+        lines.append(f"| {corner} | {len(shares)} | {len(here) - len(shares)} | {share_text([each[0] for each in shares])} | "
+                     f"{share_text([each[1] for each in shares])} |")
     lines += ["", "## Band without mismatch", "", "| Corner | LO | Model | Floor margin | Noise estimate |", "|---|---|---|---|---|"]
     for result in sorted(band, key=lambda each: (each["corner"], each.get("flo_hz", 0))):
         if "failure" in result:
