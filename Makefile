@@ -53,6 +53,13 @@ datasheet:
 	@python3 -c 'import matplotlib' 2>/dev/null || { echo "make datasheet needs matplotlib: python3 -m pip install matplotlib"; exit 1; }
 	python3 tools/datasheet.py $(DATASHEET_FLAGS)
 
+# The simulations that the datasheet reads beside the whole runs, each into its default folder
+# with record.json beside it (commit, clean tree or not, exact command, dates, exit status).
+# Every one runs even if another fails, and the target fails at the end if any did.
+.PHONY: datasheet-runs
+datasheet-runs: netlist layout
+	python3 tools/datasheet.py runs
+
 build/home/.xschem:
 	mkdir -p $@
 
@@ -61,8 +68,8 @@ build/schematic/%.spice: schematic/%.sch | build/home/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/schematic -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit header"; rm -f $@; exit 1; }
 
-# Image rejection at the typical corner
-irr: netlist
+# Image rejection at the typical corner, on the drawn cells as the configuration names them
+irr: netlist layout
 	signoff sim signoff/arnquad.toml irr --corner tt --samples 0 --out build/signoff/irr-tt
 
 # Each block's shortest bench at the crossed corners, once, outside CI

@@ -1,6 +1,11 @@
 """Datasheet table reading"""
 
 import importlib.util
+import os
+import re
+import shlex
+import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -70,3 +75,111 @@ def test_file_without_figures_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\n")
     with pytest.raises(datasheet.InputError, match="no figures"):
         datasheet.read_values(path)
+
+
+def test_record_gives_commit_and_command():
+    record = datasheet.read_record(CASES / "records" / "clean")
+    print(f"clean record: {record['command']}")
+    assert record["commit"] == "9eae702" and record["clean"] and record["exit_status"] == 0
+    assert datasheet.record_text(record, "9eae702") == "commit 9eae702, clean tree"
+    assert datasheet.record_text(record, "1b7c88d") == "commit 9eae702, clean tree, not the page's commit 1b7c88d"
+
+    dirty = datasheet.read_record(CASES / "records" / "dirty")
+    assert datasheet.record_text(dirty, "9eae702") == "commit 9eae702 with uncommitted changes"
+
+
+def test_folder_without_record_reads_as_none():
+    assert datasheet.read_record(CASES / "records" / "none") is None
+
+
+def test_record_of_another_folder_fails():
+    with pytest.raises(datasheet.InputError, match="writes build/signoff/datasheet-band, not tests/cases/datasheet/records/elsewhere"):
+        datasheet.read_record(CASES / "records" / "elsewhere")
+
+
+def test_record_with_a_wrong_type_fails():
+    with pytest.raises(datasheet.InputError, match=r"exit_status is '0', not a int"):
+        datasheet.read_record(CASES / "records" / "garbled")
+
+
+def test_record_that_is_not_json_fails(tmp_path):
+    (tmp_path / "record.json").write_text("commit = 9eae702\n")
+    with pytest.raises(datasheet.InputError, match="record.json"):
+        datasheet.read_record(tmp_path)
+
+
+def runs_line(folder, tmp_path, head="9eae702"):
+    run = datasheet.load_run("D", "a simulation", folder, "signoff sim signoff/arnquad.toml lo_drive --corner tt", False)
+    lines = datasheet.runs_table([run], tmp_path, {"made_by": []}, head).splitlines()
+    print(lines[2])
+    return [cell.strip() for cell in lines[2].strip("|").split(" | ")]
+
+
+def test_runs_table_shows_the_recorded_command(tmp_path):
+    cells = runs_line(CASES / "records" / "clean", tmp_path)
+    assert cells[2] == "`signoff sim signoff/arnquad.toml lo_drive --corner tt --out tests/cases/datasheet/records/clean`"
+    assert cells[5] == "a simulation, no verdict; exit status 0"
+    assert cells[6] == "commit 9eae702, clean tree"
+
+
+def test_runs_table_shows_a_run_without_record_plainly(tmp_path):
+    cells = runs_line(CASES / "records" / "none", tmp_path)
+    assert cells[2].endswith("as read from the folder, other options unknown")
+    assert cells[6].startswith("no record")
+    assert "clean" not in cells[6] and "as in this tree" not in cells[6]
+
+
+def test_recording_a_command(tmp_path):
+    folder = tmp_path / "run"
+    make = ("import pathlib, sys; spec = pathlib.Path(sys.argv[2], 'spec'); spec.mkdir(parents=True); "
+            "(spec / 'values.csv').write_text('row,where,value,unit,netlist'); sys.exit(3)")
+    words = [sys.executable, "-c", make, "--out", str(folder)]
+    status = datasheet.record_run(folder, words)
+    assert status == 3
+    record = datasheet.read_record(folder)
+    print(f"recorded: commit {record['commit']}, exit status {record['exit_status']}")
+    assert record["exit_status"] == 3
+    assert shlex.split(record["command"]) == words
+    assert re.fullmatch(r"[0-9a-f]{7,40}", record["commit"])
+
+
+def test_command_that_writes_no_folder_leaves_no_record(tmp_path):
+    folder = tmp_path / "run"
+    assert datasheet.record_run(folder, [sys.executable, "-c", "pass", "--out", str(folder)]) == 1
+    assert not folder.exists()
+
+
+def test_older_folder_is_not_recorded_again(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "records" / "clean", folder)
+    values = folder / "spec" / "values.csv"
+    os.utime(values, (values.stat().st_mtime - 3600,) * 2)
+    assert datasheet.record_run(folder, [sys.executable, "-c", "pass", "--out", str(folder)]) == 1
+    assert not (folder / "record.json").exists()
+
+
+def lo_config():
+    corners = [{"name": "tt", "vdd": 1.8}, {"name": "ss_cold", "vdd": 1.62}, {"name": "ff_hot", "vdd": 1.98}]
+    return datasheet.Config("arnquad", Path("signoff/arnquad.toml"), corners, [], {})
+
+
+def test_lo_load_is_read_from_the_run():
+    run = datasheet.load_run("I", "LO drive at 915 MHz", CASES / "lo", "", False)
+    text = datasheet.lo_section(run, lo_config())
+    print(text.splitlines()[-3])
+    assert "| tt | 1.8 V | 168 fF | 499 uW | 2.00 mW | 1.235 V |" in text
+
+
+def test_lo_run_without_its_figures_fails(tmp_path):
+    folder = tmp_path / "lo"
+    shutil.copytree(CASES / "lo", folder)
+    log = folder / "spec" / "lo_drive" / "tt_flo_915000000.0" / "run.log"
+    log.write_text(log.read_text().replace("lo_cin_ff", "other"))
+    run = datasheet.load_run("I", "LO drive at 915 MHz", folder, "", False)
+    with pytest.raises(datasheet.InputError, match="printed no lo_cin_ff"):
+        datasheet.lo_section(run, lo_config())
+
+
+def test_missing_lo_run_is_shown_as_not_run(tmp_path):
+    run = datasheet.load_run("I", "LO drive at 915 MHz", tmp_path / "lo", "", False)
+    assert "Not run: run I" in datasheet.lo_section(run, lo_config())

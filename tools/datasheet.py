@@ -9,6 +9,7 @@ import json
 import math
 import os
 import re
+import shlex
 import subprocess
 import sys
 import tomllib
@@ -48,6 +49,10 @@ TITLES = {
     "output_offset": "Output offset, worst sample",
     "ppf_rejection": "Filter wrong-sequence rejection, 300 to 930 MHz",
     "iq_spread": "Switch core I/Q on-resistance spread",
+    "irr_floor_margin_typical": "Image-rejection floor less the figure, no mismatch",
+    "irr_floor_margin": "Image-rejection floor less the figure, worst sample",
+    "model_floor_margin": "Model and transistors below their floors, least",
+    "erf_abs": "Model RF quadrature error, magnitude",
 }
 
 # Commands that make each input in its default folder
@@ -63,8 +68,13 @@ COMMANDS = {
                   "--out build/signoff/datasheet-conversion",
     "band": "signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 "
             "--at flo=300e6,433.92e6,930e6 -j 2 --out build/signoff/datasheet-band",
+    "lo_load": "signoff sim signoff/arnquad.toml lo_drive --corner tt,ss_cold,ff_hot --at flo=915e6 "
+               "--out build/signoff/datasheet-lo",
     "model": "make model",
 }
+RECORD = "record.json"
+RECORD_KEYS = {"commit": str, "clean": bool, "command": str, "started": str, "finished": str, "exit_status": int}
+LO_LOAD_HZ = 915e6
 
 SCHEMATIC_ROLES = {
     "arnquad": "whole circuit, drawn cells from their schematics",
@@ -165,6 +175,7 @@ class Run:
     command: str
     values: list = None
     report: dict = None
+    record: dict = None
 
     @property
     def ran(self):
@@ -217,6 +228,41 @@ def read_report(path):
         if key not in report:
             raise InputError(f"{path}: no {key!r}")
     return report
+
+
+def read_record(folder):
+    """The record that tools/datasheet.py runs left beside a run, or None where there is none."""
+    path = Path(folder) / RECORD
+    if not path.is_file():
+        return None
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+    if not isinstance(record, dict):
+        raise InputError(f"{path}: not a table of keys")
+    for key, kind in RECORD_KEYS.items():
+        if key not in record:
+            raise InputError(f"{path}: no {key!r}")
+        if type(record[key]) is not kind:
+            raise InputError(f"{path}: {key} is {record[key]!r}, not a {kind.__name__}")
+    if not re.fullmatch(r"[0-9a-f]{7,40}", record["commit"]):
+        raise InputError(f"{path}: commit {record['commit']!r} is not a commit")
+
+    # Hold the record to the folder it lies in, so a copied record cannot vouch for another run
+    out = out_folder(shlex.split(record["command"]))
+    if out is None or (ROOT / out).resolve() != Path(folder).resolve():
+        raise InputError(f"{path}: the recorded command writes {out or 'no known folder'}, not {rel(folder)}")
+    return record
+
+
+def out_folder(words):
+    """The folder that a signoff command writes: its --out, else signoff's default."""
+    if "--out" in words[:-1]:
+        return words[words.index("--out") + 1]
+    if words[:2] in (["signoff", "run"], ["signoff", "sim"]) and len(words) > 2:
+        return f"build/signoff/{Path(words[2]).stem}"
+    return None
 
 
 def read_toml(path, seen=None):
@@ -299,7 +345,7 @@ def source_of(run, row, value):
     # Read the run's own cell netlist, because the netlist column of values.csv says schematic
     # for every row of a models configuration whose leaf cells have no layout, extracted core or not
     if row.bench == "model":
-        return "model against transistors"
+        return "model, block analyses" if re.search(r"\bwhole=0\b", value.conditions) else "model against transistors"
     cells = run.folder / "spec" / row.bench / value.folder / "cells.spice"
     if not cells.is_file():
         raise InputError(f"{cells.parent}: no cells.spice, so the netlist of {row.name} at {value.where!r} is unknown")
@@ -317,6 +363,11 @@ def load_run(label, role, folder, command, whole, config=None):
         return run
     print(f"run {label}: reading {folder}")
     run.values = read_values(folder / "spec" / "values.csv")
+    run.record = read_record(folder)
+    if run.record:
+        print(f"run {label}: recorded at commit {run.record['commit']}: {run.record['command']}")
+    elif not whole:
+        print(f"run {label}: {folder / RECORD} is missing, so the run is shown without its commit")
     if whole:
         run.report = read_report(folder / "report.json")
         if config and run.report["name"] != config.name:
@@ -374,10 +425,6 @@ def margin(row, value):
 
 def worst(row, values):
     return min(values, key=lambda value: margin(row, value.value))
-
-
-def best(row, values):
-    return max(values, key=lambda value: margin(row, value.value))
 
 
 def limit_text(row):
@@ -824,9 +871,7 @@ def open_items(pending, configs, runs):
                 at = values_of(run, row, corner)
                 if at:
                     per_corner.append(f"{number(worst(row, at).value)} {row.unit} at {corner}")
-            top = best(row, found)
-            figures = (f" The run's worst figures are {', '.join(per_corner)}, against {limit_text(row)}, "
-                       f"and the best is {number(top.value)} {row.unit} ({top.where}, run {run.label}).")
+            figures = f" Run {run.label} gives {', '.join(per_corner)}, against {limit_text(row)}."
         elif run.ran:
             item = report_items(run).get(name)
             figures = f" Run {run.label} holds no figure for it" + (f": {item['text']}." if item else ".")
@@ -894,19 +939,68 @@ def offset_section(runs, configs):
     return text + table(["Corner", "No mismatch", "Samples", "Least", "Worst"], lines) + f"\n\nFrom run {run.label}."
 
 
-def runs_table(runs, model_folder, model):
+def record_text(record, head):
+    text = f"commit {record['commit']}" + (", clean tree" if record["clean"] else " with uncommitted changes")
+    if head and not (head.startswith(record["commit"]) or record["commit"].startswith(head)):
+        text += f", not the page's commit {head}"
+    return text
+
+
+def lo_section(run, config):
+    text = ("Each LO pin drives the input of its own lo_driver and nothing else. Capacitance is the charge that "
+            "the pin draws in each period divided by VDD, which is what a rail-to-rail LO buffer switches, and "
+            "drive power is that charge times VDD times the LO frequency, which such a buffer spends from its own "
+            "supply. Both are the worst of the four pins. The drive power comes from the LO source, not from VDD, "
+            "so the supply current in the specification below does not include it. The same runs give the switch "
+            "threshold at which the LO phase gap below is read, VCM plus the threshold voltage of a switch at its "
+            "bias, taken from each corner's own operating point.\n\n")
+    if not run.ran:
+        return text + f"Not run: run {run.label} (`{rel(run.folder)}`) is missing, so the LO pins' load is not shown."
+    lines, seen = [], set()
+    corners = {corner["name"]: corner for corner in config.corners}
+    for value in run.values:
+        if value.where in seen:
+            continue
+        seen.add(value.where)
+        folder = run.folder / "spec" / "lo_drive" / value.folder
+        printed = read_printed(folder / "run.log")
+        missing = [name for name in ("lo_cin_ff", "lo_power_uw", "vth_sw_v") if name not in printed]
+        if missing:
+            raise InputError(f"{folder}/run.log: the lo_drive run at {value.where!r} printed no {', '.join(missing)}")
+        flo = re.search(r"flo=(\S+)", value.conditions)
+        flo = float(flo.group(1)) if flo else deck_parameter(folder / "run.sp", "flo")
+        if abs(flo - LO_LOAD_HZ) > 1e3:
+            raise InputError(f"{folder}: the LO runs at {flo / 1e6:g} MHz, not {LO_LOAD_HZ / 1e6:g} MHz")
+        supply = corners[value.corner]["vdd"]
+        lines.append((value.corner, f"{supply:g} V", f"{printed['lo_cin_ff']:.0f} fF", f"{printed['lo_power_uw']:.0f} uW",
+                      f"{4 * printed['lo_power_uw'] / 1000:.2f} mW", f"{printed['vth_sw_v']:.3f} V"))
+    header = ["Corner", "Supply", "Capacitance, each pin", f"Drive power at {LO_LOAD_HZ / 1e6:g} MHz, each pin", "Four pins",
+              "Switch threshold"]
+    return text + table(header, lines) + f"\n\nFrom run {run.label}."
+
+
+def runs_table(runs, model_folder, model, head=None):
     lines = []
     for run in runs:
         if not run.ran:
             lines.append((run.label, run.role, f"`{run.command}`" if run.command else "", f"`{rel(run.folder)}`", "not run", "", ""))
             continue
+        command = f"`{run.record['command'] if run.record else run.command}`"
         if run.report:
             verdict = f"{run.report['verdict']} (signoff {run.report['version']})"
             changed = stale_inputs(run)
-            inputs = "as in this tree" if not changed else "changed since: " + ", ".join(f"`{name}`" for name in changed)
+            inputs = ("as in this tree, by signoff's digests" if not changed
+                      else "changed since: " + ", ".join(f"`{name}`" for name in changed))
+            if run.record:
+                inputs = f"{record_text(run.record, head)}; {inputs}"
+        elif run.record:
+            verdict = f"a simulation, no verdict; exit status {run.record['exit_status']}"
+            inputs = record_text(run.record, head)
         else:
-            verdict, inputs = "a simulation, no verdict", "not recorded"
-        lines.append((run.label, run.role, f"`{run.command}`", f"`{rel(run.folder)}`", written(run), verdict, inputs))
+            verdict = "a simulation, no verdict"
+            inputs = f"no record: no `{RECORD}`, so the commit is unknown"
+            command += ", as read from the folder, other options unknown"
+        lines.append((run.label, run.role, command, f"`{rel(run.folder)}`", written(run), verdict, inputs))
     files = [name for name in ("band.csv", "draws.csv", "summary.md") if (model_folder / name).is_file()]
     made_by = [command for command in dict.fromkeys(model["made_by"]) if command] or [COMMANDS["model"]]
     lines.append(("model", "the model of I/Q errors", "<br>".join(f"`{command}`" for command in made_by), f"`{rel(model_folder)}`",
@@ -919,13 +1013,69 @@ def rel(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+def git(*words):
+    return subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True, check=True).stdout.rstrip("\n")
+
+
+def head_commit():
+    try:
+        return git("rev-parse", "--short", "HEAD")
+    except (OSError, subprocess.CalledProcessError):
+        return None
+
+
+def record_run(folder, words):
+    """Run one command and leave its record in the folder that it writes."""
+    folder = Path(folder)
+    try:
+        head = git("rev-parse", "--short", "HEAD")
+        changed = git("status", "--porcelain").splitlines()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise InputError(f"git cannot give the commit, so {shlex.join(words)} is not run: {error}") from None
+    (folder / RECORD).unlink(missing_ok=True)
+    started = datetime.datetime.now(datetime.timezone.utc)
+    print(f"running {shlex.join(words)}", flush=True)
+    status = subprocess.run(words, cwd=ROOT).returncode
+    finished = datetime.datetime.now(datetime.timezone.utc)
+
+    # Record only a folder that this run wrote, never the figures of an older one
+    outputs = [folder / "spec" / "values.csv", folder / "report.json"]
+    if not any(path.is_file() and path.stat().st_mtime >= started.timestamp() - 1 for path in outputs):
+        print(f"error: {shlex.join(words)} wrote neither spec/values.csv nor report.json in {folder}, so it has no record")
+        return status or 1
+
+    # Write the record last, so that a run stopped part way leaves none
+    record = {"commit": head, "clean": not changed, "changed": [line[3:] for line in changed],
+              "command": shlex.join(words), "started": started.isoformat(timespec="seconds"),
+              "finished": finished.isoformat(timespec="seconds"), "exit_status": status}
+    (folder / RECORD).write_text(json.dumps(record, indent=1) + "\n")
+    print(f"writing {folder / RECORD}: commit {head}{'' if not changed else ' with uncommitted changes'}, exit status {status}")
+    return status
+
+
+def make_runs(names):
+    """Each simulation that the page reads, in its default folder with a record beside it."""
+    simulations = {name: command for name, command in COMMANDS.items() if command.startswith("signoff sim ")}
+    unknown = [name for name in names if name not in simulations]
+    if unknown:
+        raise InputError(f"no simulation named {', '.join(unknown)}; the names are {', '.join(simulations)}")
+    failed = []
+    for name in names or simulations:
+        words = shlex.split(simulations[name])
+        if record_run(ROOT / out_folder(words), words):
+            failed.append(name)
+    if failed:
+        print(f"error: {', '.join(failed)} exited with a failure; each record holds its exit status")
+        return 1
+    return 0
+
+
 def commit(outputs=()):
     # Leave the page's own files out, because it may overwrite them
     excluded = [f":!{rel(path)}" for path in outputs]
     try:
-        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--", ".", *excluded],
-                               capture_output=True, text=True, check=True).stdout.strip()
+        head = git("rev-parse", "--short", "HEAD")
+        dirty = git("status", "--porcelain", "--", ".", *excluded)
     except (OSError, subprocess.CalledProcessError):
         return None
     return head + " with uncommitted changes" * bool(dirty)
@@ -985,6 +1135,10 @@ def write_datasheet(arguments, argv):
         if run.ran:
             run.command = sim_command(run, configs["arnquad"])
         band_runs.append(run)
+    lo_run = load_run(next(letters), "LO drive at 915 MHz, for the LO pins' load", arguments.lo,
+                      default_command(arguments.lo), False, configs["arnquad"])
+    if lo_run.ran:
+        lo_run.command = sim_command(lo_run, configs["arnquad"])
     model = load_model(arguments.model, corner_names)
 
     # Draw the plots
@@ -1025,7 +1179,8 @@ def write_datasheet(arguments, argv):
 
     add("## Ports\n")
     add(table(["Port", "Direction", "Description"], ports()) + "\n")
-    add("The ports are those of the subcircuit `arnquad` in the top-cell netlist, in its order.\n")
+    add("The ports are those of the subcircuit `arnquad` in the top-cell netlist, in its order. No pin carries "
+        "ESD protection, so Arnquad must connect to on-chip nets only, never to a pad.\n")
 
     add("## Operating conditions\n")
     add("The rows of the specification are judged at these corners.\n")
@@ -1040,6 +1195,9 @@ def write_datasheet(arguments, argv):
     add("You must drive LO90 a quarter period after LO0, and LO180 and LO270 likewise. The benches add a "
         "further 2 degrees of lag to LO90 and LO270 and 60 ps edges, so the figures below include that "
         "much LO error.\n")
+
+    add("## LO inputs\n")
+    add(lo_section(lo_run, configs["arnquad"]) + "\n")
 
     add("## Specification\n")
     add("Each row is shown at every corner at which it is specified. Figure is the worst value at that corner "
@@ -1071,6 +1229,11 @@ def write_datasheet(arguments, argv):
         add(f"Not run: run {conversion_run.label} (`{rel(conversion_run.folder)}`) is missing.\n")
 
     add("## Image rejection\n")
+    add("### Model\n")
+    add("The model gives the image rejection as 4 / |eRF eLO / 2 + eMIX|^2, with complex errors taken from block "
+        "analyses of the same netlist at the same corner and on the same mismatch draw. With mismatch, the product "
+        "term eRF eLO / 2 is 0.3 to 2% of eMIX, so the agreement row mostly compares the direct term eMIX, a short "
+        "transient of the followers, switches, drivers and amplifiers, with the whole circuit.\n")
     add("### Across the band\n")
     if points or model["band"]:
         add(f"![Image rejection across the band]({link(plots / 'irr_band.png')})\n")
@@ -1129,11 +1292,16 @@ def write_datasheet(arguments, argv):
     add("## Runs\n")
     command = "python3 tools/datasheet.py" + "".join(f" {word}" for word in argv)
     add(f"This page was written by `{command}`, which `make datasheet` runs, from these runs.\n")
-    add(runs_table([*runs.values(), *schematic_runs, conversion_run, *band_runs], Path(arguments.model), model) + "\n")
-    add("The Command column of a simulation shows what its folder tells of the command that made it. To remake "
-        "every input in its default folder, run these from the top of the project, then `make datasheet`:\n")
-    add("```\n" + "\n".join(COMMANDS.values()) + "\n```\n")
-    add("The whole runs are those of `make signoff`. A run that is missing is shown as not run.\n")
+    add(runs_table([*runs.values(), *schematic_runs, conversion_run, *band_runs, lo_run], Path(arguments.model), model,
+                   head_commit()) + "\n")
+    add(f"Each simulation's command, commit and exit status come from the record (`{RECORD}`) that `make datasheet-runs` "
+        "writes beside it. A folder without a record shows only the benches and corners that it holds, and its "
+        "commit is unknown. The whole runs are judged against this tree by the digests of their inputs that "
+        "signoff keeps. A run that is missing is shown as not run. To remake every input in its default folder, "
+        "run these from the top of the project, then `make datasheet`:\n")
+    add("```\nmake signoff\nmake model\nmake datasheet-runs\n```\n")
+    add("`make signoff` makes the whole runs, and `make datasheet-runs` runs these simulations, each with its record:\n")
+    add("```\n" + "\n".join(command for command in COMMANDS.values() if command.startswith("signoff sim ")) + "\n```\n")
 
     page.parent.mkdir(parents=True, exist_ok=True)
     page.write_text("\n".join(out))
@@ -1163,13 +1331,31 @@ def sim_command(run, config):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(description="Write the Arnquad datasheet and its plots")
+    os.chdir(ROOT)
+
+    # Make the page's simulations, or record one signoff command, in place of writing the page
+    try:
+        if argv[:1] == ["runs"]:
+            return make_runs(argv[1:])
+        if argv[:1] == ["record"]:
+            words = argv[2:] if argv[1:2] == ["--"] else argv[1:]
+            folder = out_folder(words)
+            if folder is None:
+                raise InputError("record needs a signoff run or signoff sim command, as in: record -- signoff sim ...")
+            return record_run(ROOT / folder, words)
+    except InputError as error:
+        print(f"error: {error}")
+        return 1
+
+    parser = argparse.ArgumentParser(description="Write the Arnquad datasheet and its plots, or with 'runs [NAME ...]' "
+                                     "make its simulations, or with 'record -- COMMAND' run one signoff command with a record")
     parser.add_argument("--arnquad", default="build/signoff/arnquad", help="out folder of signoff run signoff/arnquad.toml")
     parser.add_argument("--ppf", default="build/signoff/ppf", help="out folder of signoff run signoff/ppf.toml")
     parser.add_argument("--mixer-core", default="build/signoff/mixer_core", help="out folder of signoff run signoff/mixer_core.toml")
     parser.add_argument("--schematic", action="append", help="out folder of a signoff sim --schematic run (repeat for more)")
     parser.add_argument("--conversion", default="build/signoff/datasheet-conversion", help="out folder with conversion runs")
     parser.add_argument("--irr", action="append", help="out folder of irr runs across the band (repeat for more)")
+    parser.add_argument("--lo", default="build/signoff/datasheet-lo", help="out folder of the lo_drive runs at 915 MHz")
     parser.add_argument("--model", default="doc/model", help="folder with band.csv, draws.csv and summary.md")
     parser.add_argument("--output", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/datasheet")
@@ -1180,7 +1366,6 @@ def main(argv=None):
     if arguments.irr is None:
         arguments.irr = ["build/signoff/datasheet-band"]
 
-    os.chdir(ROOT)
     try:
         write_datasheet(arguments, argv)
     except InputError as error:
