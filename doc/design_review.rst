@@ -221,3 +221,80 @@ the runs that now cover them:
        difference to 0.08 dB (design note "Wanted and image tones convert with different gain").
      - ``model``: the wanted and image transients of eMIX each see their own sequence's translated
        source impedance, and the model meets the transistors within 0.3 dB on every sample
+
+Review of the signed-off design
+-------------------------------
+
+With the whole specification signed off, the design was reviewed a third time as it stands, from its
+netlists, layouts, benches, measurement code and run folders. The findings of that round that the
+measurement and CI work covers, each with the third round's own number in the Finding column:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 6 24 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The floor rule is enforced by no row (third round, finding 14)
+     - A rejection counts only 10 dB below the floor of its own projection, but the irr extractor
+       printed the floor and passed whatever it was. A settling time of 0.1 us once brought the floor
+       within 2 dB of the figure, and that run would have passed.
+     - high
+     - The irr bench prints ``floor_margin_db``. Project rows ``irr_floor_margin`` (the ten samples at
+       every corner) and ``irr_floor_margin_typical`` (tt) hold it at 10 dB or more on the runs of the
+       locked irr rows, and ``model_floor_margin`` holds the model bench's two floors 20 dB away on the
+       samples of model_agreement (design note "Floor and model rows").
+     - ``irr`` and ``model`` at every corner. In the CI run at commit 16b4da9 the irr runs sat at least
+       27.4 dB below their floors (ss_cold, sample 2) and 28.4 dB at tt, and the model bench's samples
+       24.2 dB (ff_hot, sample 2)
+   * - 21
+     - The fault meant to move the model fails no model figure (third round, finding 15)
+     - The filter resistor fault was caught only by the filter's own row. It raised the model's RF
+       error but moved both sides of model_agreement together, and irr_mismatch kept its margin.
+     - high
+     - The model bench prints ``erf_abs``, and a project row holds it at 0.02 or less at every corner
+       from the block analyses alone. A second fault entry in ``signoff/arnquad.toml`` applies the same
+       patch and fails that row: 0.0239, 0.0281 and 0.0234 at tt, ss_cold and ff_hot, against 0.0037
+       to 0.0054 without it.
+     - ``model`` with ``whole = 0`` (project row erf_abs); the faults group of ``signoff/arnquad.toml``
+   * - 22
+     - The model's agreement mostly compares one transient with a near copy (third round, finding 16)
+     - With mismatch the product term eRF eLO / 2 is 0.3 to 2% of eMIX, so model_agreement mostly
+       compares eMIX, a short transient of the followers, switches, drivers and amplifiers, with the
+       whole circuit.
+     - medium
+     - Said plainly: the model bench prints ``product_share_pct`` and ``direct_share_pct`` beside the
+       figure, and ``make model``'s summary gives both a corner. Over the 600 committed draws the
+       product term's median share is 1.5 to 2.1%. Splitting eMIX into independent switch, amplifier
+       and coupling analyses is not done.
+     - ``model`` printout; README and datasheet
+   * - 23
+     - CI would not land on a two-core machine (third round, finding 17)
+     - 334 CPU minutes, 96% in whole-circuit transients of 78,943 time points each, is about 170
+       minutes on two cores against CI's limit of 120.
+     - high
+     - KLU and a relative tolerance of 1e-3 in the irr, psrr and conversion transients, and a 40 ps
+       step ceiling on psrr and conversion. Each was measured alone against the committed figures at
+       tt and at the worst mismatch samples, and none moved a figure by more than 0.44 dB (design note
+       "Cheaper whole-circuit transients").
+     - The README's CPU table: the CI run at commit 16b4da9 took 122 CPU minutes in its benches and
+       18.3 minutes of wall time on eight cores, with every figure within the measured tolerances of
+       the run at 538ac3b. Part of the fall comes from a faster machine: the unchanged block analyses
+       of the model took 57 to 68 s a sample against 101 to 117 s there, so a machine as slow as that
+       one would need near 210 CPU minutes, about 105 minutes on two cores
+   * - 24
+     - The LO phase gap is read at a fixed threshold (third round, finding 19)
+     - The gap was read where the gates cross 1.25 V, whatever the corner's VCM and threshold. The
+       review put the turn-on at tt near 1.18 V; a replica switch at the channel's bias gives 1.236 V,
+       and carries only 3.2 uA at 1.18 V.
+     - low
+     - The lo_drive bench takes VCM plus the threshold of a replica switch from each corner's own
+       operating point: 1.236, 1.259 and 1.223 V at tt, ss_cold and ff_hot. The gap moved by under
+       1 ps, to 25.9 ps at ff_hot at its least (design note "LO phase gap at each corner's switch
+       threshold").
+     - ``lo_drive`` (project row lo_phase_gap)

@@ -15,41 +15,47 @@ IREF 10 uA ----------------------- bias ------------- VB, VBN, VBP, VBPC, VBNC, 
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 538ac3b, which ran `signoff run` on each configuration in `signoff/` and ended SIGNOFF PASS on all three. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only; the switch fingers merged after extraction) and every other cell from its schematic. "Model" is the Python model of I/Q errors, fed by block analyses of the same netlist. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 16b4da9, which ran `signoff run` on each configuration in `signoff/` and ended SIGNOFF PASS on all three. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only; the switch fingers merged after extraction) and every other cell from its schematic. "Model" is the Python model of I/Q errors, fed by block analyses of the same netlist. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
 
 | Row | Limit | Worst | Where | Bench | Netlist | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Image rejection, typical, no mismatch | at least 45 dB | 70.9 dB (floor 100.0 dB) | tt | irr | extracted core | 25.9 dB | met, a lower bound |
+| Image rejection, typical, no mismatch | at least 45 dB | 70.7 dB (floor 99.1 dB) | tt | irr | extracted core | 25.7 dB | met, a lower bound |
 | Image rejection, worst of 10 mismatch samples at every corner | at least 35 dB | 46.5 dB | ss_cold, sample 10 | irr | extracted core | 11.5 dB | met |
 | Conversion gain at 4 MHz, LO 433.92 MHz | at least 6 dB | 12.8 dB | ff_hot, 85 C | conversion | extracted core | 6.8 dB | met |
 | Conversion gain, LO 300 MHz (project) | at least 6 dB | 12.7 dB | ff_hot | conversion | extracted core | 6.7 dB | met |
-| Conversion gain, LO 930 MHz (project) | at least 6 dB | 11.9 dB | ff_hot | conversion | extracted core | 5.9 dB | met |
+| Conversion gain, LO 930 MHz (project) | at least 6 dB | 11.8 dB | ff_hot | conversion | extracted core | 5.8 dB | met |
 | IF bandwidth, -3 dB against 2 MHz | at least 8 MHz | 11.3 MHz | ss_cold, 85 C | conversion | extracted core | 3.3 MHz | met |
 | Phase margin, worst of four loops | at least 55 deg | 61.9 deg | ff_hot, 85 C | stability | extracted core | 6.9 deg | met |
 | Power-up settling, later of ramp and outputs at VDD | at most 10 us | 0.92 us | ss_cold, -40 C | startup | extracted core | 9.1 us | met |
-| Supply rejection at 1 MHz, worst of 5 mismatch samples at every corner | at least 40 dB | 48.4 dB | ss_cold, sample 2 | psrr | extracted core | 8.4 dB | met |
+| Supply rejection at 1 MHz, worst of 5 mismatch samples at every corner | at least 40 dB | 48.2 dB | ss_cold, sample 2 | psrr | extracted core | 8.2 dB | met |
 | Supply current, LO 915 MHz | at most 15 mA | 10.7 mA | tt | current | extracted core | 4.3 mA | met |
-| Model image rejection less the transistors', 2 mismatch samples at every corner | -4 to +4 dB | +0.30 dB (-0.04 to +0.30) | ss_cold, sample 1 | model | model and extracted core | 3.7 dB | met |
-| Output offset, worst of 10 mismatch samples at every corner (project) | at most 40 mV | 29.5 mV | tt, sample 1 | irr | extracted core | 10.5 mV | met |
-| LO phase gap at the switch threshold, LO 930 MHz (project) | at least 15 ps | 26.7 ps | ff_hot | lo_drive | extracted switch core | 11.7 ps | met |
+| Model image rejection less the transistors', 2 mismatch samples at every corner | -4 to +4 dB | +0.33 dB (-0.04 to +0.33) | ss_cold, sample 1 | model | model and extracted core | 3.7 dB | met |
+| Output offset, worst of 10 mismatch samples at every corner (project) | at most 40 mV | 29.4 mV | tt, sample 1 | irr | extracted core | 10.6 mV | met |
+| Image-rejection floor less the figure, typical (project) | at least 10 dB | 28.4 dB | tt | irr | extracted core | 18.4 dB | met |
+| Image-rejection floor less the figure, 10 mismatch samples at every corner (project) | at least 10 dB | 27.4 dB | ss_cold, sample 2 | irr | extracted core | 17.4 dB | met |
+| Model and transistors below their floors, 2 mismatch samples at every corner (project) | at least 20 dB | 24.2 dB | ff_hot, sample 2 | model | model and extracted core | 4.2 dB | met |
+| Model RF quadrature error at the filter outputs, magnitude (project) | at most 0.02 | 0.0054 | ss_cold | model, block analyses | extracted filter | 0.0146 | met |
+| LO phase gap at each corner's switch threshold, LO 930 MHz (project) | at least 15 ps | 25.9 ps | ff_hot | lo_drive | extracted switch core | 10.9 ps | met |
 | Noise figure, double sideband at 4 MHz, an estimate (stretch) | at most 20 dB | 31.3 dB | ff_hot | noise | extracted filter | -11.3 dB | missed, gates nothing, pending |
 
-The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. With the core extracted it reads 70.9 dB, against 96.0 dB on the schematic. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It missed its stretch limit after three recorded attempts (design note "Amplifier noise at 4 MHz"), and it stands in `signoff/pending` with its best figure.
+The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure. With the core extracted the typical rejection reads 70.7 dB, against 96.0 dB on the schematic. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It missed its stretch limit after three recorded attempts (design note "Amplifier noise at 4 MHz"), and it stands in `signoff/pending` with the kept design's figures and its best recorded attempt.
 
 ### Model
 
 The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 with complex errors, each taken from a block analysis of the whole-circuit netlist at the same corner and on the same mismatch draw: eRF from an .ac with the LO held, read at the filter outputs at the image frequency; eLO from a short transient of the four drivers with the bench LO, as the fundamental of each gate's overdrive above the switch threshold; and eMIX from two short transients with the LO running and an ideal four-phase set at the follower gates, one for each sequence, so that each amplifier sees the mixer's translated source impedance. Every deck prints the same device parameter, and the bench fails if two differ. The `model` bench then runs the whole-circuit irr deck on the same sample and prints both figures, their floors, and the three errors beside the transistors' own leak.
 
-| Corner | Sample | Model | Transistors | Delta | Transistors' floor | Block CPU | Whole-circuit CPU |
-|---|---|---|---|---|---|---|---|
-| tt | 1 | 52.36 dB | 52.07 dB | +0.29 dB | 96.0 dB | 117 s | 338 s |
-| tt | 2 | 61.28 dB | 61.32 dB | -0.04 dB | 97.4 dB | 111 s | 321 s |
-| ss_cold | 1 | 53.10 dB | 52.80 dB | +0.30 dB | 87.7 dB | 109 s | 321 s |
-| ss_cold | 2 | 60.91 dB | 60.72 dB | +0.19 dB | 88.4 dB | 111 s | 318 s |
-| ff_hot | 1 | 52.29 dB | 52.03 dB | +0.26 dB | 103.3 dB | 101 s | 320 s |
-| ff_hot | 2 | 62.71 dB | 62.75 dB | -0.04 dB | 105.3 dB | 101 s | 292 s |
+| Corner | Sample | Model | Transistors | Delta | Transistors' floor | Least floor margin | Product term share | Block CPU | Whole-circuit CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 52.36 dB | 52.05 dB | +0.31 dB | 95.7 dB | 37.5 dB | 1.7% | 62 s | 122 s |
+| tt | 2 | 61.28 dB | 61.32 dB | -0.04 dB | 97.4 dB | 29.7 dB | 2.8% | 64 s | 126 s |
+| ss_cold | 1 | 53.10 dB | 52.77 dB | +0.33 dB | 87.7 dB | 30.8 dB | 2.4% | 68 s | 122 s |
+| ss_cold | 2 | 60.91 dB | 60.69 dB | +0.22 dB | 88.1 dB | 27.4 dB | 4.4% | 64 s | 116 s |
+| ff_hot | 1 | 52.29 dB | 51.98 dB | +0.31 dB | 102.4 dB | 36.7 dB | 1.2% | 62 s | 107 s |
+| ff_hot | 2 | 62.71 dB | 62.64 dB | +0.06 dB | 105.1 dB | 24.2 dB | 6.5% | 57 s | 116 s |
 
-Every whole-circuit sample sits at least 27 dB above its floor, so the bench's transient runs with the irr bench's own settings. `make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). Over 200 mismatch draws a corner at 433.92 MHz the model gives, against the 35 dB limit:
+The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the mixer transients' on five samples and the whole circuit's on ss_cold sample 2. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 1.5 to 2.1% over the 600 committed draws, computed from their errors in `doc/model/draws.csv` with the model's own share function by a one-off script that is not in the project, because the committed summary predates its share table), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 12 to 19% of the leak. The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
+
+`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). Its block decks are the same as those of the run at 538ac3b that made the committed results. Over 200 mismatch draws a corner at 433.92 MHz the model gives, against the 35 dB limit:
 
 | Corner | Draws | Failed | Worst | 1st percentile | Median | Lowest twenty draws above their floors |
 |---|---|---|---|---|---|---|
@@ -66,7 +72,7 @@ The first five columns are those of `doc/model/summary.md`; the last is the leas
 | ppf | 202,500 um2 | clean | match | wrong-sequence rejection, 300 to 930 MHz: 46.7 dB worst (tt), at least 40 dB | 2526 fF | 710 fF of bottom-plate and wire loads |
 | mixer_core | 1,104 um2 | clean | match | I/Q spread of the path on-resistance: 0.045% worst (tt), at most 0.25% | 323 fF | none inside the cell (the 280 fF between cells stays in the top cell) |
 
-The filter's extracted wiring includes about 1.48 pF that Magic counts across the MIM capacitors (metal 4 over metal 3), equal on every phase, which lowers each pole by about 4%. Three planted faults are caught in the same run. The layout fault (one filter output routed long, about 23 fF more on R0) keeps LVS clean, and the filter's own row falls to 38.6 dB at tt. One filter resistor given the next stage's length in both the schematic and the layout script moves the model's RF error and takes the same row to 30.7 dB. The CMFB's sense-pole capacitors tied to VSS in place of the outputs take the phase margin to 23.0 degrees (design note "Planted circuit faults"). The layouts are pictured in `doc/layout_ppf.png` and `doc/layout_mixer_core.png` (`make pictures`).
+The filter's extracted wiring includes about 1.48 pF that Magic counts across the MIM capacitors (metal 4 over metal 3), equal on every phase, which lowers each pole by about 4%. Three planted faults, in four fault entries, are caught in the same run. The layout fault (one filter output routed long, about 23 fF more on R0) keeps LVS clean, and the filter's own row falls to 38.6 dB at tt. One filter resistor given the next stage's length in both the schematic and the layout script takes the same row to 30.7 dB, and in the whole down-converter it takes the model's RF error `erf_abs` to 0.028 at ss_cold and 0.023 or more at every corner, over its 0.02 (design note "Floor and model rows"). The CMFB's sense-pole capacitors tied to VSS in place of the outputs take the phase margin to 23.0 degrees (design note "Planted circuit faults"). The layouts are pictured in `doc/layout_ppf.png` and `doc/layout_mixer_core.png` (`make pictures`).
 
 ### Crossed corners
 
@@ -74,26 +80,28 @@ Each block's shortest bench was run once, outside CI, at twelve crossings of pro
 
 ### CPU time
 
-CPU minutes of each bench in the CI run above, read from the run folders by `tools/run_minutes.py` as the time from each run's command file to its last file. Each run is one single-threaded ngspice process, or for the model bench its decks one after another. The whole of `.ci/run` took 46.8 minutes of wall time on the machine's 8 cores with nothing else running, over the 30 minutes that CI aims at. What takes the time is the whole-circuit transients with mismatch, whose sample counts the specification sets: the irr bench's 31 runs and the psrr bench's 15 take 246 of the 334 minutes, and the model bench's six samples 43. The switch core is simulated with its fingers merged, which cut the irr run by 31% against Magic's netlist of separate fingers (design note "Switch core netlist with merged fingers"). The two drawn cells' configurations take under a minute together. The run at 66f5dac, with `make model` beside it at the lowest priority, took 363 CPU minutes in 49.7 minutes.
+CPU minutes of each bench in the CI run above, read from the run folders by `tools/run_minutes.py` as the time from each run's command file to its last file. Each run is one single-threaded ngspice process, or for the model bench its decks one after another. The whole of `.ci/run` took 18.3 minutes of wall time on the machine's 8 cores with nothing else running, and 122 CPU minutes in the benches, so a machine with two cores needs about 65 minutes. The whole-circuit transients of irr, psrr and conversion run with the KLU solver and a relative tolerance of 1e-3, and psrr and conversion with a 40 ps ceiling on the step, as irr already had. Measured side by side on single runs at tt and on the worst mismatch samples, these cut each transient's time points by 39 to 45% and its CPU by 42 to 58%, and moved no figure by more than 0.44 dB (design note "Cheaper whole-circuit transients"). The rest of the fall from the run at 538ac3b comes from the machine. The model's block analyses, whose decks did not change, took 57 to 68 s a sample here against 101 to 117 s in that run, so a machine as slow as that one would need about 1.7 times the minutes below, near 210. The model bench has three more runs than before, for the `erf_abs` row.
 
-| Bench | Runs | CPU minutes, extracted core (538ac3b) | Extracted core with separate fingers (70541d7) | First cut on the schematic |
-|---|---|---|---|---|
-| irr | 31 | 159.6 | 334.1 | 100.3 |
-| psrr | 15 | 86.4 | 178.3 | 40.7 |
-| model | 6 | 43.1 | | |
-| conversion | 12 | 42.2 | 94.1 | 23.1 |
-| current | 1 | 1.4 | 2.9 | 0.7 |
-| startup | 6 | 0.7 | 1.4 | 0.4 |
-| stability | 6 | 0.6 | 1.0 | 0.2 |
-| lo_drive | 3 | 0.1 | 0.2 | |
-| noise | 3 | 0.1 | 0.1 | under 0.1 |
-| all | 83 | 334.0 | 612.1 | 165.5 |
+| Bench | Runs | CPU minutes, 16b4da9 | Extracted core, merged fingers (538ac3b) | Extracted core with separate fingers (70541d7) | First cut on the schematic |
+|---|---|---|---|---|---|
+| irr | 31 | 59.5 | 159.6 | 334.1 | 100.3 |
+| psrr | 15 | 24.1 | 86.4 | 178.3 | 40.7 |
+| model | 9 | 21.4 | 43.1 (6 runs) | | |
+| conversion | 12 | 15.0 | 42.2 | 94.1 | 23.1 |
+| current | 1 | 0.9 | 1.4 | 2.9 | 0.7 |
+| startup | 6 | 0.5 | 0.7 | 1.4 | 0.4 |
+| stability | 6 | 0.4 | 0.6 | 1.0 | 0.2 |
+| lo_drive | 3 | 0.1 | 0.1 | 0.2 | |
+| noise | 3 | under 0.1 | 0.1 | 0.1 | under 0.1 |
+| all | 86 | 122.0 | 334.0 | 612.1 | 165.5 |
+
+The four fault entries took 68 s (`signoff/arnquad.toml`) and 4 s (`signoff/ppf.toml`) of wall time, and the two drawn cells' configurations under a minute together.
 
 ## Running it
 
 You need ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-Run the image-rejection bench at the typical corner:
+Run the image-rejection bench at the typical corner (it netlists the schematics and draws and extracts the two layouts first):
 
 ```
 make irr
@@ -113,7 +121,7 @@ make test
 PYTHONPATH=python python3 -m arnquad.model polyphase --r 200 320 510 820 --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6
 ```
 
-`make datasheet` writes `doc/datasheet.md` and its plots from the runs that it names (it needs matplotlib).
+`make datasheet-runs` makes the simulations that the datasheet reads beside the whole sign-off runs, each in its default folder under `build/signoff/` with a `record.json` that holds its commit, whether the tree was clean, its exact command and its exit status. `make datasheet` then writes `doc/datasheet.md` and its plots from the runs that it names (it needs matplotlib).
 
 ## Ports
 
@@ -124,6 +132,8 @@ PYTHONPATH=python python3 -m arnquad.model polyphase --r 200 320 510 820 --c 0.6
 | LO0, LO90, LO180, LO270 | input | Four-phase LO, rail to rail, 25% duty cycle, LO90 a quarter period after LO0 |
 | IREF | input | 10 uA reference current into the pin |
 | IP, IN, QP, QN | output | Complex IF, common mode VCM (0.45 V at 1.8 V) |
+
+Each LO pin is the gate of its driver's first inverter, about 170 fF of switched load, which an LO buffer drives with about 0.5 mW a pin at 915 MHz and 1.8 V, outside the supply current (design note "Load of the LO inputs"). No pin carries ESD protection, so Arnquad connects to on-chip nets only.
 
 The wanted tone at LO + 4 MHz appears at +4 MHz in I + jQ, and the image at LO - 4 MHz at -4 MHz.
 
@@ -146,20 +156,20 @@ The benches in `benches/` are plain ngspice decks that load each block with its 
 
 | Bench | Configuration | What it runs | Figures |
 |---|---|---|---|
-| irr | arnquad | Whole circuit, LO at 433.92 MHz, wanted then image tone, 0.5 us window after 0.2 us | irr_db, irr_floor_db, gain_db, offset_mv |
+| irr | arnquad | Whole circuit, LO at 433.92 MHz, wanted then image tone, 0.5 us window after 0.2 us | irr_db, irr_floor_db, floor_margin_db, gain_db, offset_mv |
 | conversion | arnquad | Whole circuit, eight wanted-side tones from 2 to 30 MHz IF, LO frequency as a parameter | gain_db (4 MHz), bw_mhz |
 | psrr | arnquad | Whole circuit, wanted tone and 10 mV of 1 MHz ripple on VDD, 1 us window | psrr_i_db, psrr_q_db, psrr_db (the worse) |
 | current | arnquad | Whole circuit, LO at 915 MHz, average over 100 LO periods | idd_ma |
 | stability | arnquad | Each amplifier with the mixer and followers, LO held in P0, both loops opened by double injection | each loop's margin and crossing, pm_deg, tail_margin_mv |
 | startup | arnquad | Whole circuit, LO held: 1 us supply ramp, then a run with every output started at VDD | settle_us (the later of the two) |
 | noise | arnquad | Two .noise runs: RF side at the LO frequency, one amplifier at 4 MHz | nf_dsb_db (an estimate), noise_gain |
-| lo_drive | arnquad | Four drivers into the switch core and its wiring, LO at 930 MHz | rise_ps, ontime_pct, gap_ps |
-| model | arnquad | Block analyses of one sample (.ac and .op with the LO held, drivers, two short eMIX transients), the model, then the irr deck on the same sample | irr_model_db, irr_transistor_db, irr_floor_db, irr_delta_db, the complex errors |
+| lo_drive | arnquad | Four drivers into the switch core and its wiring, LO at 930 MHz, switch threshold from a replica switch at the operating point | vth_sw_v, rise_ps, ontime_pct, gap_ps, lo_cin_ff, lo_power_uw |
+| model | arnquad | Block analyses of one sample (.ac and .op with the LO held, drivers, two short eMIX transients), the model, then the irr deck on the same sample | irr_model_db, irr_transistor_db, irr_floor_db, irr_delta_db, floor_margin_db, erf_abs, product_share_pct, direct_share_pct, the complex errors |
 | rejection | ppf | The extracted filter from the 100 ohm source, each output loaded by a follower's gate, .ac over 300 to 930 MHz | rejection_db |
 | ron | mixer_core | The extracted switch core with each phase held in turn, channel at VCM, wire resistance extracted | path_spread_pct, ron_max_ohm |
 
-The irr bench prints the floor of its own projection, taken from the empty frequency bins beside +4 MHz, and a rejection counts as measured only where it sits at least 10 dB below its floor. `offset_mv` is the larger DC of I and Q over the same window; the project holds it to 40 mV, a tenth of the differential range that the outputs share with the complex IF filter that follows.
+The irr bench prints the floor of its own projection, taken from the empty frequency bins beside +4 MHz, and a rejection counts as measured only where it sits at least 10 dB below its floor, which the project rows on `floor_margin_db` enforce. `offset_mv` is the larger DC of I and Q over the same window; the project holds it to 40 mV, a tenth of the differential range that the outputs share with the complex IF filter that follows.
 
 ## Open items
 
-What is not built or not met yet stands in `signoff/pending`, which CI prints at the end of every run. The stretch noise row missed its limit after three recorded attempts and stays there with its best figure. `make model` has run its 200 mismatch draws at each of the three corners, none failed, and `signoff/pending` holds nothing else. The design notes in `doc/notes/` record each design failure with its cause and fix, and `doc/design_review.rst` holds the review findings with the runs that cover them. The datasheet is `doc/datasheet.md`, generated by `make datasheet` from the CI run above, the runs it names, and `doc/model/`.
+What is not built or not met yet stands in `signoff/pending`, which CI prints at the end of every run. The stretch noise row missed its limit after three recorded attempts and stays there with the kept design's figures and, apart from them, the best recorded attempt. `make model` has run its 200 mismatch draws at each of the three corners, none failed, and `signoff/pending` holds nothing else. The design notes in `doc/notes/` record each design failure with its cause and fix, and `doc/design_review.rst` holds the review findings with the runs that cover them. The datasheet is `doc/datasheet.md`, generated by `make datasheet` from the CI run above, the runs it names, and `doc/model/`.

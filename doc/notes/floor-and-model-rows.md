@@ -72,12 +72,13 @@ In a full run the fault's entry rebuilds the filter's netlist and layout in the 
 
 ## Run count
 
-The spec check runs each distinct pair of bench and point once, where a point is a corner, the row's `at` values and a sample seed, and the seeds of N samples are the same for every row. The distinct points of every row were listed from the configuration with signoff's own row and point functions, in a short script outside the project that runs no simulation, for this configuration and for the committed one:
+The sign-off runs each pair of bench and point once, where a point is a corner, a row's `at` values and a sample, and N samples take the same seeds in every row. The whole CI run at commit 16b4da9 (`.ci/run` on a clean clone, run folders counted by `tools/run_minutes.py build/signoff/arnquad`) made these runs, against the run at 538ac3b:
 
-| Bench | Runs before | Runs now |
+| Bench | Runs at 538ac3b | Runs at 16b4da9 |
 |---|---|---|
 | irr | 31 | 31 |
 | model | 6 | 9 |
 | every bench | 83 | 86 |
 
-Both irr rows take exactly the points of `irr_typical` and `irr_mismatch`, and `model_floor_margin` those of `model_agreement`. `erf_abs` adds one block-only run at each corner, about 3 CPU minutes in all.
+Both irr rows take exactly the points of `irr_typical` and `irr_mismatch`, and `model_floor_margin` those of `model_agreement`. `erf_abs` adds one block-only run at each corner (60 to 67 CPU s each in that run). The fault entry took 68 s of wall time together with the CMFB fault, and caught the filter fault with `erf_abs` at 0.0234 to 0.0281.
+

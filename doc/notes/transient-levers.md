@@ -116,4 +116,8 @@ The CI run at 538ac3b took 334 CPU minutes. The table scales each bench by the r
 | rest | 19 | 2.7 | 1 | 2.7 min |
 | all | 83 | 334.0 | | 173 to 193 min |
 
-The conversion bench's ratio spans its LO at 930 MHz, where the time points fell by 42% against 45 to 48% at the other points. The estimate is to be replaced by the next CI run's own table.
+The conversion bench's ratio spans its LO at 930 MHz, where the time points fell by 42% against 45 to 48% at the other points.
+
+## The CI run
+
+`.ci/run` on a clean clone of commit 16b4da9, with an empty HOME and nothing else running, ended SIGNOFF PASS on all three configurations in 18.3 minutes of wall time on eight cores. `tools/run_minutes.py` read 122.0 CPU minutes in the benches: irr 59.5, psrr 24.1, model 21.4 (nine runs, three more than before for the `erf_abs` row), conversion 15.0 and the rest 2.0. That is well under the estimate above, because the machine was faster than the one of the run at 538ac3b. The model's block analyses, whose decks did not change, took 57 to 68 s a sample against 101 to 117 s there, a factor of about 1.7, so the same CI on a machine as slow as that one would need near 210 CPU minutes. Every figure stayed within the tolerances above of the run at 538ac3b: the worst image rejection with mismatch 46.50 dB, the typical 70.66 dB (floor 99.08 dB), supply rejection 48.19 dB, gain 12.83 dB, bandwidth 11.26 MHz, offset 29.44 mV and the model's agreement +0.33 dB at its widest.
