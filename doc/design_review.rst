@@ -264,9 +264,10 @@ measurement and CI work covers, each with the third round's own number in the Fi
      - ``model`` with ``whole = 0`` (project row erf_abs); the faults group of ``signoff/arnquad.toml``
    * - 22
      - The model's agreement mostly compares one transient with a near copy (third round, finding 16)
-     - With mismatch the product term eRF eLO / 2 is 0.3 to 2% of eMIX, so model_agreement mostly
-       compares eMIX, a short transient of the followers, switches, drivers and amplifiers, with the
-       whole circuit.
+     - With mismatch the product term eRF eLO / 2 is a few percent of the leak (median 1.5 to 2.1% a
+       corner over the 600 committed draws, 1.2 to 6.5% on the six samples of the CI run), so
+       model_agreement mostly compares eMIX, a short transient of the followers, switches, drivers and
+       amplifiers, with the whole circuit.
      - medium
      - Said plainly: the model bench prints ``product_share_pct`` and ``direct_share_pct`` beside the
        figure, and ``make model``'s summary gives both a corner. Over the 600 committed draws the

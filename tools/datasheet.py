@@ -325,6 +325,22 @@ def read_printed(path):
     return figures
 
 
+def product_share_text(run):
+    """The product term's share of the model's leak on the mismatch samples of the whole run."""
+    if not run.ran:
+        return f"Run {run.label} is missing, so the product term's share on its samples is not shown."
+    shares = []
+    for folder in sorted((run.folder / "spec" / "model").glob("*_sample_*")):
+        printed = read_printed(folder / "command.log")
+        if "product_share_pct" not in printed:
+            raise InputError(f"{folder}/command.log: the model printed no product_share_pct")
+        shares.append(printed["product_share_pct"])
+    if not shares:
+        return f"Run {run.label} holds no model run on a mismatch sample, so the product term's share is not shown."
+    return (f"On the {len(shares)} mismatch samples of run {run.label} the product term is {min(shares):.1f} to "
+            f"{max(shares):.1f}% of the leak, the ratio of |eRF eLO / 2| to |eRF eLO / 2 + eMIX|.")
+
+
 def deck_parameter(deck, name):
     """A parameter's value as the run's deck sets it: the point's own, else the bench's."""
     text = Path(deck).read_text(errors="replace")
@@ -1231,9 +1247,10 @@ def write_datasheet(arguments, argv):
     add("## Image rejection\n")
     add("### Model\n")
     add("The model gives the image rejection as 4 / |eRF eLO / 2 + eMIX|^2, with complex errors taken from block "
-        "analyses of the same netlist at the same corner and on the same mismatch draw. With mismatch, the product "
-        "term eRF eLO / 2 is 0.3 to 2% of eMIX, so the agreement row mostly compares the direct term eMIX, a short "
-        "transient of the followers, switches, drivers and amplifiers, with the whole circuit.\n")
+        "analyses of the same netlist at the same corner and on the same mismatch draw. With mismatch the product "
+        "term eRF eLO / 2 is a few percent of the leak, so the agreement row mostly compares the direct term eMIX, a "
+        "short transient of the followers, switches, drivers and amplifiers, with the whole circuit. "
+        + product_share_text(runs["arnquad"]) + "\n")
     add("### Across the band\n")
     if points or model["band"]:
         add(f"![Image rejection across the band]({link(plots / 'irr_band.png')})\n")

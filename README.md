@@ -38,7 +38,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of com
 | LO phase gap at each corner's switch threshold, LO 930 MHz (project) | at least 15 ps | 25.9 ps | ff_hot | lo_drive | extracted switch core | 10.9 ps | met |
 | Noise figure, double sideband at 4 MHz, an estimate (stretch) | at most 20 dB | 31.3 dB | ff_hot | noise | extracted filter | -11.3 dB | missed, gates nothing, pending |
 
-The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure. With the core extracted the typical rejection reads 70.7 dB, against 96.0 dB on the schematic. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It missed its stretch limit after three recorded attempts (design note "Amplifier noise at 4 MHz"), and it stands in `signoff/pending` with the kept design's figures and its best recorded attempt.
+The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure. With the core extracted the typical rejection reads 70.7 dB. On the schematic it reads 93.8 dB, 9.8 dB below its own floor, so there it is no more than a lower bound and the project's floor row would miss (run D of the datasheet, which is not a sign-off). It sat 7.8 dB below its floor at 96.0 dB before the transients were made cheaper. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It missed its stretch limit after three recorded attempts (design note "Amplifier noise at 4 MHz"), and it stands in `signoff/pending` with the kept design's figures and its best recorded attempt.
 
 ### Model
 

@@ -121,3 +121,7 @@ The conversion bench's ratio spans its LO at 930 MHz, where the time points fell
 ## The CI run
 
 `.ci/run` on a clean clone of commit 16b4da9, with an empty HOME and nothing else running, ended SIGNOFF PASS on all three configurations in 18.3 minutes of wall time on eight cores. `tools/run_minutes.py` read 122.0 CPU minutes in the benches: irr 59.5, psrr 24.1, model 21.4 (nine runs, three more than before for the `erf_abs` row), conversion 15.0 and the rest 2.0. That is well under the estimate above, because the machine was faster than the one of the run at 538ac3b. The model's block analyses, whose decks did not change, took 57 to 68 s a sample against 101 to 117 s there, a factor of about 1.7, so the same CI on a machine as slow as that one would need near 210 CPU minutes. Every figure stayed within the tolerances above of the run at 538ac3b: the worst image rejection with mismatch 46.50 dB, the typical 70.66 dB (floor 99.08 dB), supply rejection 48.19 dB, gain 12.83 dB, bandwidth 11.26 MHz, offset 29.44 mV and the model's agreement +0.33 dB at its widest.
+
+## The schematic at tt
+
+The datasheet's run of the benches on the schematics of the drawn cells, at commit 16b4da9 (`make datasheet-runs`), read the typical rejection at 93.75 dB with its floor at 103.51 dB, 9.76 dB apart, so `irr_floor_margin_typical` misses there and the run exits with status 1. That run is not a sign-off, because every sign-off bench simulates the extracted core. With the committed settings the schematic read 95.98 dB with its floor at 103.75 dB (design note "Switch core netlist with merged fingers"), 7.8 dB apart, so it was already within 10 dB of its floor before the levers, and the 2.2 dB between the two readings is a difference of two lower bounds.
