@@ -183,3 +183,15 @@ def test_lo_run_without_its_figures_fails(tmp_path):
 def test_missing_lo_run_is_shown_as_not_run(tmp_path):
     run = datasheet.load_run("I", "LO drive at 915 MHz", tmp_path / "lo", "", False)
     assert "Not run: run I" in datasheet.lo_section(run, lo_config())
+
+
+def test_a_failed_simulation_names_the_rows_it_misses():
+    floor = datasheet.Row("irr_floor_margin_typical", "arnquad", "", "irr.floor_margin_db", "dB", low=10)
+    noise = datasheet.Row("noise_figure", "arnquad", "", "noise.nf_dsb_db", "dB", high=20, stretch=True)
+    run = datasheet.Run("D", "schematic", Path("unused"), "signoff sim")
+    run.values = [datasheet.Value("irr_floor_margin_typical", "tt", 9.7577, "dB", "schematic"),
+                  datasheet.Value("noise_figure", "ff_hot", 30.8, "dB", "schematic")]
+    rows = {row.name: row for row in (floor, noise)}
+    assert datasheet.outside_text(run, rows) == "; outside its limit here: irr_floor_margin_typical 9.76 dB at tt"
+    run.values = run.values[1:]
+    assert datasheet.outside_text(run, rows) == ""

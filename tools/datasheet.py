@@ -995,7 +995,22 @@ def lo_section(run, config):
     return text + table(header, lines) + f"\n\nFrom run {run.label}."
 
 
-def runs_table(runs, model_folder, model, head=None):
+def outside_text(run, rows):
+    """The gating rows that a simulation's figures miss, each at its worst point."""
+    missed = []
+    for name in dict.fromkeys(value.row for value in run.values):
+        row = rows.get(name)
+        if row is None or row.stretch:
+            continue
+        found = [value for value in run.values if value.row == name and not within(row, value.value)]
+        if found:
+            value = worst(row, found)
+            missed.append(f"{name} {number(value.value)} {row.unit} at {value.where}".replace("  ", " "))
+    return "; outside its limit here: " + ", ".join(missed) if missed else ""
+
+
+def runs_table(runs, model_folder, model, head=None, rows=None):
+    rows = rows or {}
     lines = []
     for run in runs:
         if not run.ran:
@@ -1010,7 +1025,7 @@ def runs_table(runs, model_folder, model, head=None):
             if run.record:
                 inputs = f"{record_text(run.record, head)}; {inputs}"
         elif run.record:
-            verdict = f"a simulation, no verdict; exit status {run.record['exit_status']}"
+            verdict = f"a simulation, no verdict; exit status {run.record['exit_status']}{outside_text(run, rows)}"
             inputs = record_text(run.record, head)
         else:
             verdict = "a simulation, no verdict"
@@ -1310,7 +1325,7 @@ def write_datasheet(arguments, argv):
     command = "python3 tools/datasheet.py" + "".join(f" {word}" for word in argv)
     add(f"This page was written by `{command}`, which `make datasheet` runs, from these runs.\n")
     add(runs_table([*runs.values(), *schematic_runs, conversion_run, *band_runs, lo_run], Path(arguments.model), model,
-                   head_commit()) + "\n")
+                   head_commit(), {row.name: row for row in every_row}) + "\n")
     add(f"Each simulation's command, commit and exit status come from the record (`{RECORD}`) that `make datasheet-runs` "
         "writes beside it. A folder without a record shows only the benches and corners that it holds, and its "
         "commit is unknown. The whole runs are judged against this tree by the digests of their inputs that "
