@@ -55,7 +55,7 @@ The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 wit
 
 The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the mixer transients' on five samples and the whole circuit's on ss_cold sample 2. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 1.5 to 2.1% over the 600 committed draws, computed from their errors in `doc/model/draws.csv` with the model's own share function by a one-off script that is not in the project, because the committed summary predates its share table), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 12 to 19% of the leak. The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
 
-`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). Its block decks are the same as those of the run at 538ac3b that made the committed results. Over 200 mismatch draws a corner at 433.92 MHz the model gives, against the 35 dB limit:
+`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). Its block decks and the code that reads them have not changed since the committed results were made, and the model's printed shares and floor margin are new only in what it prints. Over 200 mismatch draws a corner at 433.92 MHz the model gives, against the 35 dB limit:
 
 | Corner | Draws | Failed | Worst | 1st percentile | Median | Lowest twenty draws above their floors |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The least floor margin is the lesser of the mixer transients' floor less the mod
 | ss_cold | 200 | 0 | 40.2 dB | 42.8 dB | 52.9 dB | 35.2 dB or more |
 | ff_hot | 200 | 0 | 40.7 dB | 43.7 dB | 53.1 dB | 41.5 dB or more |
 
-The first five columns are those of `doc/model/summary.md`; the last is the least of floor_db less irr_model_db over the twenty lowest draws of each corner in `doc/model/draws.csv`, computed from that file by a one-off script that is not in the project, because the summary's own floor column gives the least margin over all draws, which falls on draws far above the limit. The worst draw is the same seed (111) at every corner: mismatch, not the corner, sets the spread. Without mismatch the model meets the extracted transistors within 1.7 dB across the band at every corner (model against transistors: tt 81.2 against 82.3 dB at 300 MHz, 71.5 against 70.9 dB at 433.92 MHz, 63.9 against 63.6 dB at 930 MHz; ss_cold 77.8 against 77.7 dB at 300 MHz, 63.9 against 63.6 dB at 930 MHz; ff_hot 80.4 against 78.7 dB at 300 MHz, 62.8 against 62.4 dB at 930 MHz; transistors from the irr bench without mismatch, `signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,930e6`, and the CI run at 433.92 MHz, run H and run A of the datasheet).
+The first five columns are those of `doc/model/summary.md`; the last is the least of floor_db less irr_model_db over the twenty lowest draws of each corner in `doc/model/draws.csv`, computed from that file by a one-off script that is not in the project, because the summary's own floor column gives the least margin over all draws, which falls on draws far above the limit. The worst draw is the same seed (111) at every corner: mismatch, not the corner, sets the spread. Without mismatch the model meets the extracted transistors within 1.2 dB across the band at every corner (model against transistors: tt 81.2 against 81.6 dB at 300 MHz, 71.5 against 70.7 dB at 433.92 MHz, 63.9 against 63.5 dB at 930 MHz; ss_cold 77.8 against 78.5 dB at 300 MHz, 71.1 against 70.8 dB at 433.92 MHz, 63.9 against 63.7 dB at 930 MHz; ff_hot 80.4 against 79.3 dB at 300 MHz, 73.4 against 72.9 dB at 433.92 MHz, 62.8 against 62.8 dB at 930 MHz; transistors from run H of the datasheet, `signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,433.92e6,930e6 -j 2`, at commit 16b4da9).
 
 ### Drawn cells
 
