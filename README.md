@@ -55,7 +55,7 @@ The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 wit
 
 The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the mixer transients' on five samples and the whole circuit's on ss_cold sample 2. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 1.5 to 2.1% over the 600 committed draws, computed from their errors in `doc/model/draws.csv` with the model's own share function by a one-off script that is not in the project, because the committed summary predates its share table), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 12 to 19% of the leak. The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
 
-`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). Its block decks and the code that reads them have not changed since the committed results were made, and the model's printed shares and floor margin are new only in what it prints. Over 200 mismatch draws a corner at 433.92 MHz the model gives, against the 35 dB limit:
+`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). Its block decks, and the code that runs them, are the same as when the committed results were made. Only what the bench prints has grown. Over 200 mismatch draws a corner at 433.92 MHz the model gives, against the 35 dB limit:
 
 | Corner | Draws | Failed | Worst | 1st percentile | Median | Lowest twenty draws above their floors |
 |---|---|---|---|---|---|---|
