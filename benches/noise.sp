@@ -82,7 +82,11 @@ let nf_dsb_db = 10 * log10(f_dsb)
 let nf_rf_db = 10 * log10(rf_total / source_rf)
 let noise_gain = 1 + zt / (2 * rpath)
 let amp_noise_nv = 1e9 * sqrt(amp_noise)
+let amp_input_nv = amp_noise_nv / noise_gain
+
+* Refer the down-converter's own noise to the source, in series with its open-circuit voltage
+let input_noise_nv = 1e9 * sqrt((f_dsb - 1) * 4 * kboltz * tk * 100)
 echo "nf_dsb_db is an estimate from two .noise runs, not a periodic noise analysis"
-print nf_dsb_db nf_rf_db noise_gain amp_noise_nv
+print nf_dsb_db nf_rf_db noise_gain amp_noise_nv amp_input_nv input_noise_nv
 .endc
 .end
