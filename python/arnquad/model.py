@@ -67,12 +67,17 @@ def term_shares(e_rf, e_lo, e_mix):
     return 100 * abs(e_rf * e_lo / 2) / leak, 100 * abs(e_mix) / leak
 
 
-def floor_margin_db(mix_floor_db, irr_model_db, irr_floor_db=None, irr_transistor_db=None):
-    """The lesser distance below its floor of the model's figure and, where it ran, the whole circuit's."""
-    margins = [mix_floor_db - irr_model_db]
+def floor_margins_db(mix_floor_db, irr_model_db, irr_floor_db=None, irr_transistor_db=None):
+    """Distance below its floor of the model's figure and, where it ran, the whole circuit's."""
+    margins = {"model": mix_floor_db - irr_model_db}
     if irr_floor_db is not None:
-        margins.append(irr_floor_db - irr_transistor_db)
-    return min(margins)
+        margins["whole circuit"] = irr_floor_db - irr_transistor_db
+    return margins
+
+
+def floor_margin_db(*figures):
+    """The lesser of the two floor margins."""
+    return min(floor_margins_db(*figures).values())
 
 
 def referred(ratio, lo_right, image_source, wanted_source):
@@ -275,7 +280,8 @@ def bench():
         result |= {"irr_transistor_db": transistors.irr_db, "irr_floor_db": transistors.floor_db,
                    "irr_delta_db": irr_model_db - transistors.irr_db, "leak": ratio, "e_transistors": e_transistors,
                    "whole_cpu_s": whole_run.cpu_s}
-    result["floor_margin_db"] = floor_margin_db(mix_floor_db, irr_model_db, result.get("irr_floor_db"), result.get("irr_transistor_db"))
+    margins = floor_margins_db(mix_floor_db, irr_model_db, result.get("irr_floor_db"), result.get("irr_transistor_db"))
+    result["floor_margin_db"] = min(margins.values())
     probe = blocks.check_probes(runs)
 
     # Print the errors, then the figures
@@ -307,7 +313,7 @@ def bench():
     print("nf_dsb_estimate_db is an estimate from .noise at the LO and the IF and the conversion of the mixer transients")
     print(f"nf_dsb_estimate_db = {nf_db:.4f}")
     print(f"mix_floor_db = {mix_floor_db:.4f}")
-    print(f"mix_margin_db = {mix_floor_db - irr_model_db:.4f}")
+    print(f"mix_margin_db = {margins['model']:.4f}")
     print(f"irr_model_db = {irr_model_db:.4f}")
     print(f"erf_abs = {abs(e_rf):.6f}")
     print(f"product_share_pct = {product_share:.4f}")
@@ -322,8 +328,7 @@ def bench():
         print("floor_margin_db is that of the model alone, as the whole circuit was not run")
     print(f"floor_margin_db = {result['floor_margin_db']:.4f}")
     print(f"blocks_cpu_s = {blocks_cpu_s:.1f}")
-    for name, margin in (("model", mix_floor_db - irr_model_db),
-                         ("whole circuit", result.get("irr_floor_db", math.inf) - result.get("irr_transistor_db", 0))):
+    for name, margin in margins.items():
         if margin < 20:
             print(f"note: the {name}'s rejection is within {margin:.1f} dB of its floor, so it is a lower bound")
 
