@@ -81,11 +81,13 @@ crossed: netlist layout
 	  --run signoff/crossed/mixer_core_crossed.toml ron
 
 # I/Q error model from block analyses: the band at every corner without mismatch, then
-# DRAWS mismatch draws a corner at 433.92 MHz, never the whole-circuit transient. A failed
+# DRAWS mismatch draws a corner at 433.92 MHz (DRAWS_tt and the like set one corner's count),
+# never the whole-circuit transient. A failed
 # run stays in draws.csv with its error, and make model goes on to the summary. Each step
 # keeps its folder, so a later make model runs only the corners not yet drawn; remove
 # build/model to start again.
 DRAWS ?= 200
+draws = $(or $(DRAWS_$(1)),$(DRAWS))
 MODEL_CORNERS ?= tt ss_cold ff_hot
 MODEL_BAND := 300e6,433.92e6,600e6,930e6
 MODEL_SIM := signoff sim signoff/arnquad.toml model --at whole=0 -j $(CORES)
@@ -103,11 +105,11 @@ model: build/model/band/spec/values.csv $(MODEL_CORNERS:%=build/model/draws-%/sp
 	PYTHONPATH=python $(PYTHON_EXE) -m arnquad.model summary --out doc/model \
 	  --band build/model/band --draws $(MODEL_CORNERS:%=build/model/draws-%) \
 	  --band-command "make model: $(MODEL_SIM) --corner tt,ss_cold,ff_hot --samples 0 --at flo=$(MODEL_BAND)" \
-	  --draws-command "make model: $(MODEL_SIM) --corner CORNER --samples $(DRAWS), for CORNER in $(MODEL_CORNERS)" \
+	  --draws-command "make model: $(MODEL_SIM) --corner CORNER --samples N, for CORNER=N in $(foreach corner,$(MODEL_CORNERS),$(corner)=$(call draws,$(corner)))" \
 	  --filter-label "nominal" "RC 30% high" "RC 30% low" \
 	  --filter-result build/model/ppf-nominal.txt build/model/ppf-rc-high.txt build/model/ppf-rc-low.txt \
 	  --command "$(MODEL_SIM) --corner tt,ss_cold,ff_hot --samples 0 --at flo=$(MODEL_BAND) --out build/model/band" \
-	  --command "$(MODEL_SIM) --corner CORNER --samples $(DRAWS) --out build/model/draws-CORNER  (CORNER = $(MODEL_CORNERS))" \
+	  --command "$(MODEL_SIM) --corner CORNER --samples N --out build/model/draws-CORNER  (CORNER=N in $(foreach corner,$(MODEL_CORNERS),$(corner)=$(call draws,$(corner))))" \
 	  --command "$(call POLYPHASE,$(PPF_R))" \
 	  --command "$(call POLYPHASE,$(call PPF_SPREAD,1.3))" \
 	  --command "$(call POLYPHASE,$(call PPF_SPREAD,0.7))"
@@ -119,7 +121,7 @@ build/model/band/spec/values.csv: | netlist layout
 
 build/model/draws-%/spec/values.csv: | netlist layout
 	rm -rf build/model/draws-$*
-	-$(MODEL_SIM) --corner $* --samples $(DRAWS) --out build/model/draws-$*
+	-$(MODEL_SIM) --corner $* --samples $(call draws,$*) --out build/model/draws-$*
 	@test -f $@ || { echo "signoff sim wrote no $@"; exit 1; }
 
 pytest:

@@ -115,7 +115,7 @@ make test
 
 `make` alone netlists the schematics into `build/schematic/`, and `make layout` draws the two layouts into `build/layout/` and merges the switch core's extracted fingers. While you work on one bench, `signoff sim signoff/arnquad.toml BENCH --corner tt --samples 0` runs it at one corner without its mismatch samples, and `--schematic` runs it on the schematics of the drawn cells.
 
-`make model` runs the model's block analyses, never the whole-circuit transient: the band (300, 433.92, 600 and 930 MHz) at the three corners without mismatch, then `DRAWS` mismatch draws (200 by default) at 433.92 MHz at each corner of `MODEL_CORNERS`. It writes `doc/model/band.csv`, `draws.csv` and `summary.md`, failures included, with the commands that made them. A draw takes about two CPU minutes. The filter's design aid prints the least wrong-sequence rejection and the most loss of an ideal RC filter wired as `ppf`:
+`make model` runs the model's block analyses, never the whole-circuit transient: the band (300, 433.92, 600 and 930 MHz) at the three corners without mismatch, then `DRAWS` mismatch draws (200 by default) at 433.92 MHz at each corner of `MODEL_CORNERS`, where `DRAWS_tt`, `DRAWS_ss_cold` or `DRAWS_ff_hot` sets one corner's own count. It writes `doc/model/band.csv`, `draws.csv` and `summary.md`, failures included, with the commands that made them. A draw takes about two CPU minutes. The filter's design aid prints the least wrong-sequence rejection and the most loss of an ideal RC filter wired as `ppf`:
 
 ```
 PYTHONPATH=python python3 -m arnquad.model polyphase --r 200 320 510 820 --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6
