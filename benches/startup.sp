@@ -29,9 +29,13 @@ xloadq qp qn if_load
 .control
 save ip in qp qn xdut.vcm
 
-* Find when every output last stood more than 20 mV from VCM
+* Find when every output last stood more than 20 mV from the final VCM. VCM settles slowly
+* behind its decoupling, and the outputs follow it, so the moving VCM is no reference.
 run
-let vcm = v(xdut.vcm)
+let vcm = v(xdut.vcm)[length(time)-1]
+let vcm_away = abs(v(xdut.vcm) - vcm) gt 0.02
+let settle_vcm_us = vecmax(time * vcm_away) * 1e6
+set vcm_settle = "$&settle_vcm_us"
 let away = (abs(v(ip)-vcm) gt 0.02) + (abs(v(in)-vcm) gt 0.02) + (abs(v(qp)-vcm) gt 0.02) + (abs(v(qn)-vcm) gt 0.02)
 let stuck = away[length(away)-1]
 let settle = vecmax(time * (away gt 0)) * 1e6
@@ -42,13 +46,14 @@ set ramp_stuck = "$&stuck"
 alterparam ramped=0
 reset
 run
-let vcm = v(xdut.vcm)
+let vcm = v(xdut.vcm)[length(time)-1]
 let away = (abs(v(ip)-vcm) gt 0.02) + (abs(v(in)-vcm) gt 0.02) + (abs(v(qp)-vcm) gt 0.02) + (abs(v(qn)-vcm) gt 0.02)
 let stuck_high = away[length(away)-1]
 let settle_high_us = vecmax(time * (away gt 0)) * 1e6
 let settle_ramp_us = $ramp_settle
 let stuck_ramp = $ramp_stuck
-print settle_ramp_us settle_high_us stuck_ramp stuck_high
+let settle_vcm_us = $vcm_settle
+print settle_vcm_us settle_ramp_us settle_high_us stuck_ramp stuck_high
 
 * Report the later of the two, and nothing when an output never settles
 let settle_us = settle_ramp_us

@@ -140,8 +140,8 @@ C {lab_pin.sym} 920 -400 0 1 {name=l27 sig_type=std_logic lab=VDD}
 T {20 uA} 880 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MVBN
 L=0.5
-W=2
-nf=1
+W=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -154,9 +154,19 @@ spiceprefix=X
 }
 C {lab_pin.sym} 920 -130 0 1 {name=l28 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 880 -100 0 0 {name=l29 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 920 -70 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 -70 0 1 {name=l30 sig_type=std_logic lab=SVBN}
 C {lab_pin.sym} 920 -100 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {follower sink diode, 1/50\nof each sink} 880 -50 0 0 0.2 0.2 {}
+T {follower sink diode, 1/50\nof each sink} 700 -50 0 0 0.2 0.2 {}
+N 920 -70 920 -30 {lab=SVBN}
+C {sky130_fd_pr/res_high_po.sym} 920 0 0 0 {name=RVBN
+W=1.41
+L=31.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 920 30 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 0 0 0 {name=l77 sig_type=std_logic lab=VSS}
+T {7.5 kohm, 50 times each sink's\nresistor, so the 1:50 ratio\nholds with the degeneration} 960 -25 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MP2
 L=0.5
 W=10
@@ -290,10 +300,10 @@ C {lab_pin.sym} 1900 -80 0 1 {name=l63 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1900 -20 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1880 -50 0 0 {name=l65 sig_type=std_logic lab=VSS}
 T {VDD/4 keeps VCM in 0.4 to 0.5 V\nover the supply, 150 um2 for matching} 1880 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -50 0 0 {name=CCM model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -50 0 0 {name=CCM model=cap_mim_m3_1 W=24.85 L=24.85 MF=32 spiceprefix=X}
 C {lab_pin.sym} 2200 -80 0 0 {name=l66 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2200 -20 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {2 pF filter} 2180 0 0 0 0.2 0.2 {}
+T {40 pF as 32 x 1.25 pF, bottom plates on VSS.\nWith the 37 kohm divider the pole sits near\n100 kHz, so 1 MHz ripple on VDD reaches VCM\n18 dB lower than with 2 pF. VCM then takes\nabout 5 us to settle after power-up} 2180 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=CVB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 170 0 0 {name=l68 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2200 230 0 0 {name=l69 sig_type=std_logic lab=VSS}

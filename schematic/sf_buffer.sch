@@ -31,9 +31,9 @@ N 20 -120 20 -30 {lab=VDD}
 N -120 0 -20 0 {lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l6 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M2
-W=100
+W=200
 L=0.5
-nf=50
+nf=100
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -44,12 +44,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {1 mA, 50 times the 2/0.5
-VBN diode, in 2 um
-fingers like the diode} -360 250 0 0 0.2 0.2 {}
+T {1 mA, 50 times the 4/0.5
+VBN diode, in 2 um fingers
+like the diode. 200 um puts
+Vdsat near 0.1 V at ss, 1.62 V,
+-40 C, which leaves room for
+the resistor's drop} -360 250 0 0 0.2 0.2 {}
 N -120 200 -20 200 {lab=VBN}
 C {lab_pin.sym} 20 200 0 1 {name=l7 lab=VSS}
-N 20 230 20 320 {lab=VSS}
+N 20 230 20 260 {lab=sink}
+C {sky130_fd_pr/res_high_po.sym} 20 290 0 0 {name=RS
+W=5.73
+L=1.36
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 290 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 260 0 1 {name=l16 lab=sink}
+T {150 ohm cuts the sink's noise
+power to a third and leaves 0.21 V
+above Vdsat at ss, 1.62 V, -40 C.
+Widest poly, so the 59 ohm head
+stays under half of it} 60 300 0 0 0.2 0.2 {}
 N 20 30 20 100 {lab=source}
 N 20 100 20 170 {lab=source}
 N 20 100 200 100 {lab=source}
