@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 # xschem wants a writable ~/.xschem, and CI runs with an empty HOME
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout extracted pictures datasheet irr crossed pytest signoff test clean
+.PHONY: all netlist layout extracted pictures datasheet irr linearity crossed pytest signoff test clean
 
 all: netlist
 
@@ -71,6 +71,26 @@ build/schematic/%.spice: schematic/%.sch | build/home/.xschem
 # Image rejection at the typical corner, on the drawn cells as the configuration names them
 irr: netlist layout
 	signoff sim signoff/arnquad.toml irr --corner tt --samples 0 --out build/signoff/irr-tt
+
+# In-band compression and intercept at 433.92 MHz, outside CI (no row names the bench): a
+# one-tone sweep and two-tone runs at each corner, then the page in doc/linearity. Both sweeps
+# run even if one fails, and the summary refuses any missing or failed run.
+LINEARITY_CORNERS := tt,ss_cold
+LINEARITY_LEVELS := -40,-20,-15,-12,-10,-8,-7,-6,-5,-4,-2
+LINEARITY_TWO_TONE := -26,-23,-20
+LINEARITY_SIM := signoff sim signoff/arnquad.toml linearity --corner $(LINEARITY_CORNERS) --samples 0 -j 2
+LINEARITY_COMPRESSION := $(LINEARITY_SIM) --at pin=$(LINEARITY_LEVELS) --out build/linearity/compression
+LINEARITY_INTERCEPT := $(LINEARITY_SIM) --at pin=$(LINEARITY_TWO_TONE) --at tones=2 --at window=1u --out build/linearity/intercept
+
+linearity: netlist layout
+	@status=0; \
+	$(LINEARITY_COMPRESSION) || status=1; \
+	$(LINEARITY_INTERCEPT) || status=1; \
+	PYTHONPATH=python python3 -m arnquad.linearity summary --out doc/linearity \
+	  --compression build/linearity/compression --intercept build/linearity/intercept \
+	  --corners=$(LINEARITY_CORNERS) --compression-levels=$(LINEARITY_LEVELS) --intercept-levels=$(LINEARITY_TWO_TONE) \
+	  --command "make linearity" --command "$(LINEARITY_COMPRESSION)" --command "$(LINEARITY_INTERCEPT)" || status=1; \
+	exit $$status
 
 # Each block's shortest bench at the crossed corners, once, outside CI
 crossed: netlist layout
