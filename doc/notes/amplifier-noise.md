@@ -1,6 +1,6 @@
 # Amplifier noise at 4 MHz
 
-The noise bench estimates the double-sideband noise figure from two .noise runs, one on the filter and followers at the LO frequency and one on a single amplifier at 4 MHz fed from a kit resistor equal to two translated paths (360 ohm). The specification's stretch row asks for 20 dB or less. The filter and followers alone give 21.5 to 22.3 dB (`nf_rf_db`), so the row cannot be met by the amplifier, and the work below cuts the amplifier's share as far as the gating rows allow.
+The noise bench estimates the double-sideband noise figure from two .noise runs, one on the filter and followers at the LO frequency and one on a single amplifier at 4 MHz fed from a kit resistor equal to two translated paths (360 ohm). The specification's stretch row asks for 20 dB or less. The filter and followers alone gave 21.5 to 22.3 dB (`nf_rf_db`), and 20.5 to 21.5 dB with the followers' sinks degenerated (design note "RF-side noise"), so the row cannot be met by the amplifier alone, and the work below cuts the amplifier's share as far as the gating rows allow.
 
 ## First stage
 
@@ -68,6 +68,8 @@ The startup bench was run on the first netlist of the new stage before any other
 | settle_us, 85 C | 2.23 us | 2.30 us | 2.17 us |
 | Settling from VDD, worst | 0.52 us | 0.65 us | 0.51 us |
 
+These runs compared the outputs with VCM as it moved, on the bias cell of that time. With VCM decoupled by 40 pF and the outputs compared with VCM's final value (design note "RF-side noise"), the same bench gives 5.36, 7.01 and 3.85 us at tt, ss_cold and ff_hot, set by VCM's own settling.
+
 ## Attempts
 
 Each attempt was measured by the noise bench at the three corners. Attempts 1 and 2 ran on a copy of the leaf netlists taken before the work began. Attempts 4 to 6 were rebuilt from their sizes in a scratch copy of the project for the ss_cold and ff_hot runs.
@@ -86,6 +88,19 @@ Each attempt was measured by the noise bench at the three corners. Attempts 1 an
 Attempt 1 cuts the sinks' flicker noise by their area. Their channel noise stays, because gm is set by W/L and current. Attempts 2 and 3 degenerate the sinks, which divides their noise current by 1 + gm R (1.7 at 250 ohm, 2.4 at 500 ohm) and adds the resistor's own 4kT/R. At 500 ohm the error pair's drain margin was gone at ff hot, and 1 kohm also cost the phase margin (50.5 degrees at ff hot), so attempt 3 stopped at 250 ohm. Attempts 4 to 7 replace the folded cascode. The lifts are a twentieth of the load current rather than a tenth, because at a tenth (57 uA in attempt 5) the two lifts gave 7% of the amplifier's noise power against 3% now, and a twentieth is still about twice what the loads keep with the outputs at VDD (4 x MPB's 4 uA).
 
 In attempt 7 `amp_input_nv` is 1.96 nV/rtHz at tt, 1.27 at ss_cold and 2.80 at ff_hot, against 6.41, and the pair's gm is 9.6 mS, 4.2 times the folded cascode's 2.28 mS.
+
+## Attempts at the stretch row with the new stage
+
+Attempts 8 to 11 ran the noise bench at the three corners on the whole design with the followers' sinks degenerated and VCM decoupled. Attempts 9 to 11 change the RF side, which is now the larger part of the estimate, on copies of the netlists (and of the filter's extraction for attempt 11). The bandwidth is the conversion bench's at ss, 1.62 V, 85 C, the least of the corners.
+
+| | Change | tt | ss_cold | ff_hot | Cost |
+|---|---|---|---|---|---|
+| 8 (kept) | Attempt 7 with the degenerated follower sinks and the VCM decoupling | 22.9 dB | 21.7 dB | 24.2 dB | 12.69 mA, bandwidth 12.11 MHz |
+| 9 | As 8, follower 72/0.15 at 1 mA | 22.2 dB | 21.0 dB | 23.5 dB | bandwidth 11.67 MHz |
+| 10 | As 8, follower 108/0.15 at 1.5 mA, sink 300/0.5 over 100 ohm | 21.5 dB | 20.3 dB | 22.7 dB | 14.60 mA, over the 14 mA budget, bandwidth 11.15 MHz |
+| 11 | As 10, filter at 1.5 times its impedance (R x 1.5, C / 1.5) | 21.9 dB | 20.9 dB | 23.0 dB | as 10, worse than 10 at every corner |
+
+None of 9 to 11 is kept. Each changes the follower whose gate the filter's own rejection bench loads its outputs with, attempt 10 takes more current than the budget allows, and attempt 11 was not drawn. Attempt 10 is the best figure recorded, and the follower's gm stays the largest lever on what is left.
 
 ## Other rows after the change
 
@@ -110,4 +125,4 @@ Not run for attempt 7: irr and psrr at ff_hot, psrr at tt, conversion at tt and 
 
 ## Status
 
-The stretch row is open. Attempt 7 gives 23.5 dB at tt, 22.4 dB at ss_cold and 24.7 dB at ff_hot against 20 dB. The amplifier's share at tt has fallen from about 83% of the excess noise to 31%, and what remains above 20 dB is mostly the filter and followers' own 21.5 to 22.3 dB.
+The stretch row is open. The kept design (attempt 8) gives 22.9 dB at tt, 21.7 dB at ss_cold and 24.2 dB at ff_hot against 20 dB, and meets the project's noise budget of 24 dB at tt and 25 dB at every corner. `amp_input_nv` is 1.96 nV/rtHz at tt. The amplifier's share at tt has fallen from about 83% of the excess noise to about a third, and what remains above 20 dB is mostly the filter and followers' own 20.5 to 21.5 dB.
