@@ -299,3 +299,51 @@ measurement and CI work covers, each with the third round's own number in the Fi
        1 ps, to 25.9 ps at ff_hot at its least (design note "LO phase gap at each corner's switch
        threshold").
      - ``lo_drive`` (project row lo_phase_gap)
+
+The same round's findings on the down-converter's noise, covered by the new amplifier first stage,
+the followers' degenerated sinks and the project's noise budget:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 6 24 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The down-converter's noise is set by its amplifiers' first stage (third round, finding 18)
+     - The estimate read 29.5 dB at tt (about 38 nV/rtHz at the input). The amplifiers gave 84% of it
+       at a noise gain near 12, and inside them the folding sinks and their resistors gave half, so an
+       LNA with 26 dB of gain would still leave a 13 dB receiver.
+     - high
+     - A first stage without folding current: a 2800/1 low-Vt PMOS pair on NMOS loads over 600 ohm,
+       whose gates the common-mode loop drives through a quarter-load replica. Each follower sink sits
+       over 150 ohm, and VCM has 40 pF of decoupling. The amplifier's input noise is 1.96 nV/rtHz at
+       4 MHz at tt (6.41 before) and the estimate 22.9, 21.7 and 24.2 dB at tt, ss_cold and ff_hot,
+       23.1 dB at tt with a 1 MHz IF (design notes "Amplifier noise at 4 MHz" and "RF-side noise").
+     - ``noise`` at every corner, project rows noise_budget_typical (24 dB at tt) and noise_budget
+       (25 dB at every corner); the same bench with ``--at fif=1e6`` by hand
+   * - 26
+     - The proposed first stage latches with its outputs at VDD (third round, finding 21)
+     - With every output at VDD the inputs follow through the feedback resistors, the low-Vt pair
+       turns off, the NMOS loads pull the first-stage outputs down, and the second stage stays off.
+     - high
+     - A 50/1 PMOS source from VBP on each first-stage output, a twentieth of the load current and
+       about twice what the loads keep with the outputs at VDD. The first netlist of the stage still
+       latched at every corner, through the common-mode replica's diode, and was fixed before any other
+       bench ran (design note "Amplifier latched with its outputs at VDD").
+     - ``startup`` second run with every output started at VDD (locked power_up row); the bench now
+       times every output against VCM's final value, because VCM settles behind its decoupling
+   * - 27
+     - An amplifier noise of 2.5 nV/rtHz does not give 23 dB (third round, finding 22)
+     - Scaling the amplifiers' share gave 24.0 dB at tt and 24.9 dB at ff_hot. The pair's gm rises
+       about 2.5 times, so unchanged Miller capacitors would move the crossing from 50 to 125 MHz.
+     - high
+     - Target of 2.0 nV/rtHz, met at 1.96. The pair's gm rose 4.2 times (9.6 mS), and the Miller
+       capacitors grew from 0.85 to 2.9 pF with 680 ohm nulling resistors. The differential loop
+       crosses at 43 to 49 MHz at 85 C and 77 to 82 MHz at -40 C, with 68.2 degrees of margin at its
+       worst (ff_hot, 85 C).
+     - ``noise`` and ``stability`` at every corner (project noise rows, locked phase_margin row)

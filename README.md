@@ -144,13 +144,13 @@ The leaf cells are xschem schematics in `schematic/`, each with the reason for e
 | Cell | Contents |
 |---|---|
 | ppf | 10 pF input coupling, four RC stages (200 to 820 ohm, 0.66 to 0.84 pF), 20 kohm bias resistors to VB; drawn by `layout/ppf.tcl` with four-fold rotational symmetry and dummy resistors |
-| sf_buffer | nfet_01v8_lvt follower 36/0.15 at 1 mA, 100/0.5 sink on VBN, 5 pF output coupling |
+| sf_buffer | nfet_01v8_lvt follower 36/0.15 at 1 mA, 200/0.5 sink on VBN over 150 ohm, 5 pF output coupling |
 | mixer_core | 16 nfet_01v8 switches 20/0.15 at VCM; drawn by `layout/mixer_core.tcl` as a common-centroid row with dummies at both ends |
 | lo_driver | Two inverters, a wide first-stage pull-up and a wide last-stage pull-down, so adjacent phases never overlap at the switch threshold |
-| ota | pfet_01v8_lvt input pair 400/1, NMOS folded cascode with 80/1 sinks over 250 ohm, common-source PMOS-loaded output stage, 0.85 pF Miller capacitors with 1.5 kohm nulling resistors |
-| cmfb | 2 x 50 kohm sense with 0.3 pF across each, degenerated lvt error pair that can move the whole sink current, replica of a sink at 1:2.5 |
+| ota | pfet_01v8_lvt input pair 2800/1 on a 1.26 mA tail, NMOS loads 200/1 over 600 ohm on CMC with no folding current, 50/1 PMOS lifts from VBP at a twentieth of the load current, common-source PMOS-loaded output stage, 2.9 pF Miller capacitors with 680 ohm nulling resistors |
+| cmfb | 2 x 50 kohm sense with 0.3 pF across each, degenerated lvt error pair that drives a quarter-load replica whose gate is CMC, so it can move the whole load current |
 | tia_fb | 2 kohm and 4.0 pF feedback on each side, 20 pF shunt on each input |
-| bias | Mirrors from IREF, VB from a copy of the follower, VCM from a divider at VDD / 4 |
+| bias | Mirrors from IREF, VB from a copy of the follower, VBN from a degenerated 1:50 copy of the follower sink, VCM from a divider at VDD / 4 decoupled by 40 pF |
 
 The benches in `benches/` are plain ngspice decks that load each block with its next stage: the RF comes from a 100 ohm differential source at -40 dBm, the LO from four 25% pulse trains with 60 ps edges through 50 ohm (LO90 and LO270 a further 2 degrees late), VDD through 1 ohm, and each output pair carries 1 pF to VSS on each side and 20 kohm across. The waveforms go to the extractors in `python/arnquad/`, which are product code with their tests in `tests/`.
 
@@ -161,10 +161,11 @@ The benches in `benches/` are plain ngspice decks that load each block with its 
 | psrr | arnquad | Whole circuit, wanted tone and 10 mV of 1 MHz ripple on VDD, 1 us window | psrr_i_db, psrr_q_db, psrr_db (the worse) |
 | current | arnquad | Whole circuit, LO at 915 MHz, average over 100 LO periods | idd_ma |
 | stability | arnquad | Each amplifier with the mixer and followers, LO held in P0, both loops opened by double injection | each loop's margin and crossing, pm_deg, tail_margin_mv |
-| startup | arnquad | Whole circuit, LO held: 1 us supply ramp, then a run with every output started at VDD | settle_us (the later of the two) |
-| noise | arnquad | Two .noise runs: RF side at the LO frequency, one amplifier at 4 MHz | nf_dsb_db (an estimate), noise_gain |
+| startup | arnquad | Whole circuit, LO held: 1 us supply ramp, then a run with every output started at VDD, each output timed against VCM's final value | settle_vcm_us, settle_us (the later of the two) |
+| noise | arnquad | Two .noise runs: RF side at the LO frequency, one amplifier at 4 MHz (`fif` sets the IF) | nf_dsb_db (an estimate), nf_rf_db, noise_gain, amp_input_nv (the amplifier's own noise over its noise gain), input_noise_nv (the down-converter's noise in series with the source) |
 | lo_drive | arnquad | Four drivers into the switch core and its wiring, LO at 930 MHz, switch threshold from a replica switch at the operating point | vth_sw_v, rise_ps, ontime_pct, gap_ps, lo_cin_ff, lo_power_uw |
 | model | arnquad | Block analyses of one sample (.ac and .op with the LO held, drivers, two short eMIX transients), the model, then the irr deck on the same sample | irr_model_db, irr_transistor_db, irr_floor_db, irr_delta_db, floor_margin_db, erf_abs, product_share_pct, direct_share_pct, the complex errors |
+| linearity | arnquad | Whole circuit, LO at 433.92 MHz, one tone at LO + 4 MHz or two at LO + 4 and LO + 5 MHz, swept by `make linearity` outside CI | gain_db, out_mv, the tones and third-order products |
 | rejection | ppf | The extracted filter from the 100 ohm source, each output loaded by a follower's gate, .ac over 300 to 930 MHz | rejection_db |
 | ron | mixer_core | The extracted switch core with each phase held in turn, channel at VCM, wire resistance extracted | path_spread_pct, ron_max_ohm |
 
