@@ -195,3 +195,21 @@ def test_a_failed_simulation_names_the_rows_it_misses():
     assert datasheet.outside_text(run, rows) == "; outside its limit here: irr_floor_margin_typical 9.76 dB at tt"
     run.values = run.values[1:]
     assert datasheet.outside_text(run, rows) == ""
+
+
+def test_linearity_figures_are_read():
+    text = datasheet.linearity_section(CASES / "linearity")
+    print(text)
+    assert "| tt | 14.5 dB | -5.2 dBm | 1164 mV | 11.6 dBm | 11.2 dBm | 11.2 dBm |" in text
+    assert "| ss_cold | 14.9 dB | -6.8 dBm | 1012 mV |" in text
+    assert "commit abc1234)" in text
+
+
+def test_missing_linearity_is_shown_as_not_run(tmp_path):
+    assert "Not run:" in datasheet.linearity_section(tmp_path)
+
+
+def test_linearity_figure_that_is_not_a_number_fails(tmp_path):
+    (tmp_path / "results.csv").write_text((CASES / "linearity" / "results.csv").read_text().replace("-5.190", "nan?"))
+    with pytest.raises(datasheet.InputError, match="not a number"):
+        datasheet.linearity_section(tmp_path)

@@ -193,6 +193,10 @@ def test_summary_writes_the_page(tmp_path, capsys):
     assert "make linearity" in page and "at commit " in page
     assert "3.00, 3.00 dB/dB" in page
     assert (tmp_path / "page" / "linearity.png").is_file()
+    figures = (tmp_path / "page" / "results.csv").read_text().splitlines()
+    assert figures[0] == "corner,gain_db,p1db_dbm,out_mv,iip3_low_dbm,iip3_high_dbm,iip3_dbm,commit,clean"
+    assert figures[1].startswith("tt,14.500,") and ",11.000,12.000,11.000," in figures[1]
+    assert len(figures) == 3
 
 
 def refused(base, out, capsys, says):
@@ -203,6 +207,7 @@ def refused(base, out, capsys, says):
     assert says in printed
     assert not (out / "README.md").exists()
     assert not (out / "linearity.png").exists()
+    assert not (out / "results.csv").exists()
 
 
 def test_summary_refuses_a_missing_run(tmp_path, capsys):

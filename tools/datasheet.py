@@ -995,6 +995,43 @@ def lo_section(run, config):
     return text + table(header, lines) + f"\n\nFrom run {run.label}."
 
 
+LINEARITY_COLUMNS = ("corner", "gain_db", "p1db_dbm", "out_mv", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm", "commit", "clean")
+
+
+def linearity_section(folder, link=None):
+    """In-band compression and intercept from the figures that make linearity writes."""
+    link = link or rel
+    path = folder / "results.csv"
+    text = ("One tone at LO + 4 MHz gives the input 1 dB compression point, and two equal tones at LO + 4 and "
+            "LO + 5 MHz give the third-order intercept from the products at +3 and +6 MHz in I + jQ. Both are "
+            "transient figures of the whole circuit with the extracted filter and switch core, LO at 433.92 MHz, "
+            "without mismatch, in available power of one tone from the 100 ohm source.\n\n")
+    if not path.is_file():
+        return text + f"Not run: `{rel(path)}` is missing (`make linearity`)."
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != LINEARITY_COLUMNS:
+            raise InputError(f"{path}: the header is not {','.join(LINEARITY_COLUMNS)}")
+        entries = list(reader)
+    if not entries:
+        raise InputError(f"{path}: no corner")
+    lines, commits = [], set()
+    for entry in entries:
+        try:
+            figures = {name: float(entry[name]) for name in LINEARITY_COLUMNS[1:7]}
+        except (TypeError, ValueError):
+            raise InputError(f"{path}: a figure at {entry.get('corner')!r} is not a number") from None
+        commits.add((entry["commit"], entry["clean"] == "true"))
+        lines.append((entry["corner"], f"{figures['gain_db']:.1f} dB", f"{figures['p1db_dbm']:.1f} dBm",
+                      f"{figures['out_mv']:.0f} mV", f"{figures['iip3_low_dbm']:.1f} dBm", f"{figures['iip3_high_dbm']:.1f} dBm",
+                      f"{figures['iip3_dbm']:.1f} dBm"))
+    header = ["Corner", "Small-signal gain", "Input P1dB", "Output at P1dB, peak differential", "IIP3, +3 MHz product",
+              "IIP3, +6 MHz product", "IIP3, the worse"]
+    stamp = "; ".join(f"commit {head}" + ("" if clean else " with uncommitted changes") for head, clean in sorted(commits))
+    return (text + table(header, lines) + f"\n\nFrom `make linearity` ({stamp}); its page, "
+            f"[In-band linearity]({link(folder / 'README.md')}), gives the levels, the slope check and the floor.")
+
+
 def outside_text(run, rows):
     """The gating rows that a simulation's figures miss, each at its worst point."""
     missed = []
@@ -1258,6 +1295,9 @@ def write_datasheet(arguments, argv):
             "that of the 2 MHz tone.\n")
     else:
         add(f"Not run: run {conversion_run.label} (`{rel(conversion_run.folder)}`) is missing.\n")
+
+    add("## Linearity\n")
+    add(linearity_section(ROOT / "doc" / "linearity", link) + "\n")
 
     add("## Image rejection\n")
     add("### Model\n")

@@ -329,6 +329,16 @@ def listing(values, unit=""):
     return ", ".join(f"{value:g}" for value in values) + unit
 
 
+def results_csv(results, head, clean):
+    """The page's figures, one corner a line, for the datasheet."""
+    lines = ["corner,gain_db,p1db_dbm,out_mv,iip3_low_dbm,iip3_high_dbm,iip3_dbm,commit,clean"]
+    for corner, result in results.items():
+        iip3 = result["iip3"]
+        lines.append(f"{corner},{result['compression'].points[0].gain_db:.3f},{result['p1db']:.3f},{1e3 * result['swing']:.1f},"
+                     f"{iip3.iip3_low_dbm:.3f},{iip3.iip3_high_dbm:.3f},{iip3.iip3_dbm:.3f},{head},{str(clean).lower()}")
+    return "\n".join(lines) + "\n"
+
+
 def page_text(results, arguments, extracted, head, clean, seconds, runs, drawn):
     corners = list(results)
     cells = " and ".join(extracted) if extracted else "no cell"
@@ -415,8 +425,9 @@ def summary(arguments):
     runs = sum(len(result[name].points) for result in results.values() for name in ("compression", "intercept"))
 
     # Write the plot and page only once every figure is in hand
-    page, picture = out / "README.md", out / "linearity.png"
-    own_files = [path.resolve().relative_to(root) if path.resolve().is_relative_to(root) else path for path in (page, picture)]
+    page, picture, figures = out / "README.md", out / "linearity.png", out / "results.csv"
+    own_files = [path.resolve().relative_to(root) if path.resolve().is_relative_to(root) else path
+                 for path in (page, picture, figures)]
     head, clean = commit_state(root, own_files)
     out.mkdir(parents=True, exist_ok=True)
     try:
@@ -428,8 +439,9 @@ def summary(arguments):
     picture.unlink(missing_ok=True)
     if drawn:
         plot(results, picture)
+    figures.write_text(results_csv(results, head, clean))
     page.write_text(page_text(results, arguments, list(extracted.pop()), head, clean, seconds, runs, drawn))
-    print(f"wrote {page}" + (f" and {picture}" if drawn else ""))
+    print(f"wrote {page}, {figures}" + (f" and {picture}" if drawn else ""))
     return 0
 
 
