@@ -53,6 +53,8 @@ TITLES = {
     "irr_floor_margin": "Image-rejection floor less the figure, worst sample",
     "model_floor_margin": "Model and transistors below their floors, least",
     "erf_abs": "Model RF quadrature error, magnitude",
+    "noise_budget_typical": "Noise figure, double sideband, an estimate, budget at tt",
+    "noise_budget": "Noise figure, double sideband, an estimate, budget at every corner",
 }
 
 # Commands that make each input in its default folder
@@ -87,6 +89,8 @@ MODEL_FIGURES = {
     "irr_typical": ("band", "irr_model_db"),
     "irr_mismatch": ("draws", "irr_model_db"),
     "noise_figure": ("band", "nf_dsb_estimate_db"),
+    "noise_budget_typical": ("band", "nf_dsb_estimate_db"),
+    "noise_budget": ("band", "nf_dsb_estimate_db"),
 }
 
 PORTS = {
