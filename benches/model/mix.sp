@@ -9,8 +9,10 @@ Arnquad model, direct I/Q error of the switches and amplifiers
 * LO + 4 MHz (wanted), then at LO - 4 MHz (image). It is twice the level that the irr
 * bench's tones reach at the gates (gate_level), which lifts the floor of the one-period
 * window by 4 dB and moved the error by about 2% at tt. The amplifiers settle from the
-* start with a 12 ns time constant, so 120 ns of settling leaves the floor near 90 dB.
-.param flo=433.92e6 fif=4e6 gate_level=1.27m settle=0.12u window=0.25u
+* start with a 12 ns time constant, so 120 ns of settling is enough. A window of one IF
+* period left the floor near 90 dB, within 15 dB of the best mismatch samples, and neither
+* reltol 1e-4 nor twice the settling lowered it, so the window holds two periods.
+.param flo=433.92e6 fif=4e6 gate_level=1.27m settle=0.12u window=0.5u
 .param amplitude={2*gate_level}
 .param wanted=1
 .param ftest={flo+(2*wanted-1)*fif}

@@ -53,17 +53,17 @@ The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 wit
 | ff_hot | 1 | 52.29 dB | 51.98 dB | +0.31 dB | 102.4 dB | 36.7 dB | 1.2% | 62 s | 107 s |
 | ff_hot | 2 | 62.71 dB | 62.64 dB | +0.06 dB | 105.1 dB | 24.2 dB | 6.5% | 57 s | 116 s |
 
-The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the mixer transients' on five samples and the whole circuit's on ss_cold sample 2. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 1.5 to 2.1% over the 600 committed draws, computed from their errors in `doc/model/draws.csv` with the model's own share function by a one-off script that is not in the project, because the committed summary predates its share table), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 12 to 19% of the leak. The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
+The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the mixer transients' on five samples and the whole circuit's on ss_cold sample 2. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 2.3 to 3.3% a corner over the 200 committed draws, from the share table of `doc/model/summary.md`), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 11 to 22% of the leak at 433.92 MHz (from the errors in `doc/model/band.csv`). The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
 
-`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). Its block decks, and the code that runs them, are the same as when the committed results were made. Only what the bench prints has grown. Over 200 mismatch draws a corner at 433.92 MHz the model gives, against the 35 dB limit:
+`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). It last ran at commit 02c3ce3, the first commit of the new first stage, with 100 draws at tt and 50 at each of ss_cold and ff_hot, as many as the cores allowed beside the other work of that change. Its block analyses took 281 CPU minutes in all by ngspice's own count (17 for the band, 124, 83 and 57 for the draws at tt, ss_cold and ff_hot), 67 to 97 s a draw, with five draws at a time beside other simulations. Against the 35 dB limit at 433.92 MHz the model gives:
 
-| Corner | Draws | Failed | Worst | 1st percentile | Median | Lowest twenty draws above their floors |
+| Corner | Draws | Failed | Worst | Median | Least floor margin | Product term share, median (range) |
 |---|---|---|---|---|---|---|
-| tt | 200 | 0 | 40.8 dB | 43.7 dB | 53.2 dB | 29.8 dB or more |
-| ss_cold | 200 | 0 | 40.2 dB | 42.8 dB | 52.9 dB | 35.2 dB or more |
-| ff_hot | 200 | 0 | 40.7 dB | 43.7 dB | 53.1 dB | 41.5 dB or more |
+| tt | 100 | 0 | 43.2 dB | 57.0 dB | 11.2 dB, 2 draws within 20 dB | 2.3% (0.3 to 21.7%) |
+| ss_cold | 50 | 0 | 43.2 dB | 56.0 dB | 14.7 dB, 2 draws within 20 dB | 3.0% (0.6 to 37.2%) |
+| ff_hot | 50 | 0 | 43.1 dB | 57.7 dB | 15.3 dB, 3 draws within 20 dB | 3.3% (0.7 to 34.0%) |
 
-The first five columns are those of `doc/model/summary.md`; the last is the least of floor_db less irr_model_db over the twenty lowest draws of each corner in `doc/model/draws.csv`, computed from that file by a one-off script that is not in the project, because the summary's own floor column gives the least margin over all draws, which falls on draws far above the limit. The worst draw is the same seed (111) at every corner: mismatch, not the corner, sets the spread. Without mismatch the model meets the extracted transistors within 1.2 dB across the band at every corner (model against transistors: tt 81.2 against 81.6 dB at 300 MHz, 71.5 against 70.7 dB at 433.92 MHz, 63.9 against 63.5 dB at 930 MHz; ss_cold 77.8 against 78.5 dB at 300 MHz, 71.1 against 70.8 dB at 433.92 MHz, 63.9 against 63.7 dB at 930 MHz; ff_hot 80.4 against 79.3 dB at 300 MHz, 73.4 against 72.9 dB at 433.92 MHz, 62.8 against 62.8 dB at 930 MHz; transistors from run H of the datasheet, `signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,433.92e6,930e6 -j 2`, at commit 16b4da9).
+The columns are those of `doc/model/summary.md`. The draws within 20 dB of their floor are draws far above the limit, whose figure is then a lower bound. The product term's share is largest on the draws whose direct term happens to be small. With the old first stage the worst of 200 draws a corner was 40.2 to 40.8 dB and the median 52.9 to 53.2 dB. Without mismatch the model meets the extracted transistors within 1.4 dB across the band at every corner (model against transistors: tt 81.6 against 81.5 dB at 300 MHz, 71.1 against 70.6 dB at 433.92 MHz, 63.6 against 63.0 dB at 930 MHz; ss_cold 76.8 against 76.0 dB, 70.1 against 69.8 dB, 62.7 against 62.5 dB; ff_hot 82.0 against 80.6 dB, 74.9 against 73.5 dB, 63.0 against 63.2 dB; transistors from the datasheet's irr runs across the band, `signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,433.92e6,930e6 -j 2`, at commit 7f9ecf5).
 
 ### Noise
 
