@@ -15,30 +15,34 @@ IREF 10 uA ----------------------- bias ------------- VB, VBN, VBP, VBPC, VBNC, 
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 16b4da9, which ran `signoff run` on each configuration in `signoff/` and ended SIGNOFF PASS on all three. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only; the switch fingers merged after extraction) and every other cell from its schematic. "Model" is the Python model of I/Q errors, fed by block analyses of the same netlist. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit ead8413, which ran `signoff run` on each configuration in `signoff/` and ended SIGNOFF PASS on all three. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only; the switch fingers merged after extraction) and every other cell from its schematic. "Model" is the Python model of I/Q errors, fed by block analyses of the same netlist. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
 
 | Row | Limit | Worst | Where | Bench | Netlist | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Image rejection, typical, no mismatch | at least 45 dB | 70.7 dB (floor 99.1 dB) | tt | irr | extracted core | 25.7 dB | met, a lower bound |
-| Image rejection, worst of 10 mismatch samples at every corner | at least 35 dB | 46.5 dB | ss_cold, sample 10 | irr | extracted core | 11.5 dB | met |
-| Conversion gain at 4 MHz, LO 433.92 MHz | at least 6 dB | 12.8 dB | ff_hot, 85 C | conversion | extracted core | 6.8 dB | met |
-| Conversion gain, LO 300 MHz (project) | at least 6 dB | 12.7 dB | ff_hot | conversion | extracted core | 6.7 dB | met |
-| Conversion gain, LO 930 MHz (project) | at least 6 dB | 11.8 dB | ff_hot | conversion | extracted core | 5.8 dB | met |
-| IF bandwidth, -3 dB against 2 MHz | at least 8 MHz | 11.3 MHz | ss_cold, 85 C | conversion | extracted core | 3.3 MHz | met |
-| Phase margin, worst of four loops | at least 55 deg | 61.9 deg | ff_hot, 85 C | stability | extracted core | 6.9 deg | met |
-| Power-up settling, later of ramp and outputs at VDD | at most 10 us | 0.92 us | ss_cold, -40 C | startup | extracted core | 9.1 us | met |
-| Supply rejection at 1 MHz, worst of 5 mismatch samples at every corner | at least 40 dB | 48.2 dB | ss_cold, sample 2 | psrr | extracted core | 8.2 dB | met |
-| Supply current, LO 915 MHz | at most 15 mA | 10.7 mA | tt | current | extracted core | 4.3 mA | met |
-| Model image rejection less the transistors', 2 mismatch samples at every corner | -4 to +4 dB | +0.33 dB (-0.04 to +0.33) | ss_cold, sample 1 | model | model and extracted core | 3.7 dB | met |
-| Output offset, worst of 10 mismatch samples at every corner (project) | at most 40 mV | 29.4 mV | tt, sample 1 | irr | extracted core | 10.6 mV | met |
-| Image-rejection floor less the figure, typical (project) | at least 10 dB | 28.4 dB | tt | irr | extracted core | 18.4 dB | met |
-| Image-rejection floor less the figure, 10 mismatch samples at every corner (project) | at least 10 dB | 27.4 dB | ss_cold, sample 2 | irr | extracted core | 17.4 dB | met |
-| Model and transistors below their floors, 2 mismatch samples at every corner (project) | at least 20 dB | 24.2 dB | ff_hot, sample 2 | model | model and extracted core | 4.2 dB | met |
+| Image rejection, typical, no mismatch | at least 45 dB | 70.6 dB (floor 99.7 dB) | tt | irr | extracted core | 25.6 dB | met, a lower bound |
+| Image rejection, worst of 10 mismatch samples at every corner | at least 35 dB | 52.5 dB | ff_hot, sample 6 | irr | extracted core | 17.5 dB | met |
+| Conversion gain at 4 MHz, LO 433.92 MHz | at least 6 dB | 12.5 dB | ff_hot, 85 C | conversion | extracted core | 6.5 dB | met |
+| Conversion gain, LO 300 MHz (project) | at least 6 dB | 12.4 dB | ff_hot | conversion | extracted core | 6.4 dB | met |
+| Conversion gain, LO 930 MHz (project) | at least 6 dB | 11.6 dB | ff_hot | conversion | extracted core | 5.6 dB | met |
+| IF bandwidth, -3 dB against 2 MHz | at least 8 MHz | 12.1 MHz | ss_cold, 85 C | conversion | extracted core | 4.1 MHz | met |
+| Phase margin, worst of four loops | at least 55 deg | 68.2 deg | ff_hot, 85 C | stability | extracted core | 13.2 deg | met |
+| Power-up settling, later of ramp and outputs at VDD | at most 10 us | 7.01 us | ss_cold, 85 C | startup | extracted core | 3.0 us | met |
+| Supply rejection at 1 MHz, worst of 5 mismatch samples at every corner | at least 40 dB | 47.8 dB | ss_cold, sample 5 | psrr | extracted core | 7.8 dB | met |
+| Supply current, LO 915 MHz | at most 15 mA | 12.7 mA | tt | current | extracted core | 2.3 mA | met |
+| Model image rejection less the transistors', 2 mismatch samples at every corner | -4 to +4 dB | +0.71 dB (+0.10 to +0.71) | ss_cold, sample 2 | model | model and extracted core | 3.3 dB | met |
+| Output offset, worst of 10 mismatch samples at every corner (project) | at most 40 mV | 16.5 mV | tt, sample 5 | irr | extracted core | 23.5 mV | met |
+| Image-rejection floor less the figure, typical (project) | at least 10 dB | 29.2 dB | tt | irr | extracted core | 19.2 dB | met |
+| Image-rejection floor less the figure, 10 mismatch samples at every corner (project) | at least 10 dB | 22.3 dB | ff_hot, sample 2 | irr | extracted core | 12.3 dB | met |
+| Model and transistors below their floors, 2 mismatch samples at every corner (project) | at least 20 dB | 22.3 dB | ff_hot, sample 2 | model | model and extracted core | 2.3 dB | met |
 | Model RF quadrature error at the filter outputs, magnitude (project) | at most 0.02 | 0.0054 | ss_cold | model, block analyses | extracted filter | 0.0146 | met |
 | LO phase gap at each corner's switch threshold, LO 930 MHz (project) | at least 15 ps | 25.9 ps | ff_hot | lo_drive | extracted switch core | 10.9 ps | met |
-| Noise figure, double sideband at 4 MHz, an estimate (stretch) | at most 20 dB | 31.3 dB | ff_hot | noise | extracted filter | -11.3 dB | missed, gates nothing, pending |
+| Noise figure, double sideband at 4 MHz, an estimate, typical (project) | at most 24 dB | 22.9 dB | tt | noise | extracted filter | 1.1 dB | met |
+| Noise figure, double sideband at 4 MHz, an estimate, every corner (project) | at most 25 dB | 24.2 dB | ff_hot | noise | extracted filter | 0.8 dB | met |
+| Noise figure, double sideband at 4 MHz, an estimate (stretch) | at most 20 dB | 24.2 dB | ff_hot | noise | extracted filter | -4.2 dB | missed, gates nothing, pending |
 
-The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure. With the core extracted the typical rejection reads 70.7 dB. On the schematic it reads 93.8 dB, 9.8 dB below its own floor, so there it is no more than a lower bound and the project's floor row would miss (run D of the datasheet, which is not a sign-off). It sat 7.8 dB below its floor at 96.0 dB before the transients were made cheaper. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It missed its stretch limit after three recorded attempts (design note "Amplifier noise at 4 MHz"), and it stands in `signoff/pending` with the kept design's figures and its best recorded attempt.
+The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure. With the core extracted the typical rejection reads 70.6 dB. On the schematic it reads 94.1 dB, 8.0 dB below its own floor, so there it is no more than a lower bound and the project's floor row would miss (the datasheet's run of the schematics, which is not a sign-off). The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It meets the project's budget of 24 dB at tt and 25 dB at every corner, and it missed its stretch limit after three recorded attempts and eight more (design note "Amplifier noise at 4 MHz"), so it stands in `signoff/pending` with the kept design's figures and its best recorded attempt.
+
+The amplifier's first stage was rebuilt for noise, each follower's sink was degenerated and VCM was decoupled, which moved the rows against the CI run at commit 16b4da9 as follows. Better: the noise estimate (31.3 to 24.2 dB at its worst corner), image rejection with mismatch (46.5 to 52.5 dB), bandwidth (11.3 to 12.1 MHz), phase margin (61.9 to 68.2 degrees) and output offset (29.4 to 16.5 mV). Within 0.5 dB: supply rejection (48.2 to 47.8 dB), conversion gain at its worst corner (12.8 to 12.5 dB, and 12.7 to 12.4 dB and 11.8 to 11.6 dB at the band ends) and the model's agreement (+0.33 to +0.71 dB). Traded: the supply current rose from 10.7 to 12.7 mA, within the budget of 14 mA, for the pair's current, and the power-up settling rose from 0.92 to 7.01 us against its 10 us limit. The 40 pF on VCM, which keeps supply noise at 1 to 10 MHz off the common-mode nodes (31.5 dB below VDD at 1 MHz against 13.3 dB), makes VCM settle with a time constant near 1.5 us, and the startup bench now times every output against VCM's final value rather than against VCM as it moves, which had hidden that (design note "RF-side noise"). At -40 C, and at ss_cold, several decks now reach their operating point only through ngspice's transient fallback, which signoff notes in its report. The state it reaches is the intended one, but the cause is not fixed (design note "Operating point found only by the transient fallback at -40 C").
 
 ### Model
 
@@ -46,14 +50,14 @@ The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 wit
 
 | Corner | Sample | Model | Transistors | Delta | Transistors' floor | Least floor margin | Product term share | Block CPU | Whole-circuit CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 52.36 dB | 52.05 dB | +0.31 dB | 95.7 dB | 37.5 dB | 1.7% | 62 s | 122 s |
-| tt | 2 | 61.28 dB | 61.32 dB | -0.04 dB | 97.4 dB | 29.7 dB | 2.8% | 64 s | 126 s |
-| ss_cold | 1 | 53.10 dB | 52.77 dB | +0.33 dB | 87.7 dB | 30.8 dB | 2.4% | 68 s | 122 s |
-| ss_cold | 2 | 60.91 dB | 60.69 dB | +0.22 dB | 88.1 dB | 27.4 dB | 4.4% | 64 s | 116 s |
-| ff_hot | 1 | 52.29 dB | 51.98 dB | +0.31 dB | 102.4 dB | 36.7 dB | 1.2% | 62 s | 107 s |
-| ff_hot | 2 | 62.71 dB | 62.64 dB | +0.06 dB | 105.1 dB | 24.2 dB | 6.5% | 57 s | 116 s |
+| tt | 1 | 59.14 dB | 59.04 dB | +0.10 dB | 100.9 dB | 39.0 dB | 3.9% | 120 s | 116 s |
+| tt | 2 | 69.84 dB | 69.25 dB | +0.59 dB | 96.6 dB | 27.3 dB | 8.1% | 108 s | 114 s |
+| ss_cold | 1 | 54.87 dB | 54.77 dB | +0.10 dB | 90.8 dB | 34.6 dB | 3.2% | 128 s | 106 s |
+| ss_cold | 2 | 64.27 dB | 63.57 dB | +0.71 dB | 93.9 dB | 27.0 dB | 7.1% | 128 s | 117 s |
+| ff_hot | 1 | 61.55 dB | 61.21 dB | +0.34 dB | 105.3 dB | 42.4 dB | 3.3% | 101 s | 108 s |
+| ff_hot | 2 | 77.74 dB | 77.23 dB | +0.51 dB | 99.5 dB | 22.3 dB | 35.7% | 103 s | 104 s |
 
-The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the mixer transients' on five samples and the whole circuit's on ss_cold sample 2. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 2.3 to 3.3% a corner over the 200 committed draws, from the share table of `doc/model/summary.md`), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 11 to 22% of the leak at 433.92 MHz (from the errors in `doc/model/band.csv`). The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
+The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the whole circuit's on ff_hot sample 2, where both sides read 77 dB, and the mixer transients' on the others. The mixer transients project over two IF periods, because over one their floor sat near 90 dB and that sample missed the row by 4.7 dB in the CI run before (design note "Model floor within 15 dB of a good mismatch sample"). The block CPU rose from 57 to 68 s a sample to 101 to 128 s, partly for the longer window (about 25% by the note's own runs) and partly because `make model` ran beside this CI run at the lowest priority, so these CPU times are upper bounds. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 2.3 to 3.3% a corner over the 200 committed draws, from the share table of `doc/model/summary.md`), although it reaches a third on the rare draw whose direct term is small (ff_hot sample 2 above), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 11 to 22% of the leak at 433.92 MHz (from the errors in `doc/model/band.csv`). The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
 
 `make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). It last ran at commit 02c3ce3, the first commit of the new first stage, with 100 draws at tt and 50 at each of ss_cold and ff_hot, as many as the cores allowed beside the other work of that change. Its block analyses took 281 CPU minutes in all by ngspice's own count (17 for the band, 124, 83 and 57 for the draws at tt, ss_cold and ff_hot), 67 to 97 s a draw, with five draws at a time beside other simulations. Against the 35 dB limit at 433.92 MHz the model gives:
 
@@ -104,22 +108,22 @@ Each block's shortest bench was run once, outside CI, at twelve crossings of pro
 
 ### CPU time
 
-CPU minutes of each bench in the CI run above, read from the run folders by `tools/run_minutes.py` as the time from each run's command file to its last file. Each run is one single-threaded ngspice process, or for the model bench its decks one after another. The whole of `.ci/run` took 18.3 minutes of wall time on the machine's 8 cores with nothing else running, and 122 CPU minutes in the benches, so a machine with two cores needs about 65 minutes. The whole-circuit transients of irr, psrr and conversion run with the KLU solver and a relative tolerance of 1e-3, and psrr and conversion with a 40 ps ceiling on the step, as irr already had. Measured side by side on single runs at tt and on the worst mismatch samples, these cut each transient's time points by 39 to 45% and its CPU by 42 to 58%, and moved no figure by more than 0.44 dB (design note "Cheaper whole-circuit transients"). The rest of the fall from the run at 538ac3b comes from the machine. The model's block analyses, whose decks did not change, took 57 to 68 s a sample here against 101 to 117 s in that run, so a machine as slow as that one would need about 1.7 times the minutes below, near 210. The model bench has three more runs than before, for the `erf_abs` row.
+CPU minutes of each bench in the CI run above, read from the run folders by `tools/run_minutes.py` as the time from each run's command file to its last file. Each run is one single-threaded ngspice process, or for the model bench its decks one after another. The whole of `.ci/run` took 18.4 minutes of wall time on the machine's 8 cores and 116 CPU minutes in the benches, so a machine with two cores needs about 60 minutes. `make model` ran beside it at the lowest priority (`nice -n 19`, four draws at a time), so these times are upper bounds for this machine. The whole-circuit transients of irr, psrr and conversion run with the KLU solver and a relative tolerance of 1e-3, and psrr and conversion with a 40 ps ceiling on the step (design note "Cheaper whole-circuit transients"). The machine of the run at 538ac3b was about 1.7 times slower, by the model's unchanged block analyses then, so there the whole would need near 200 CPU minutes.
 
-| Bench | Runs | CPU minutes, 16b4da9 | Extracted core, merged fingers (538ac3b) | Extracted core with separate fingers (70541d7) | First cut on the schematic |
-|---|---|---|---|---|---|
-| irr | 31 | 59.5 | 159.6 | 334.1 | 100.3 |
-| psrr | 15 | 24.1 | 86.4 | 178.3 | 40.7 |
-| model | 9 | 21.4 | 43.1 (6 runs) | | |
-| conversion | 12 | 15.0 | 42.2 | 94.1 | 23.1 |
-| current | 1 | 0.9 | 1.4 | 2.9 | 0.7 |
-| startup | 6 | 0.5 | 0.7 | 1.4 | 0.4 |
-| stability | 6 | 0.4 | 0.6 | 1.0 | 0.2 |
-| lo_drive | 3 | 0.1 | 0.1 | 0.2 | |
-| noise | 3 | under 0.1 | 0.1 | 0.1 | under 0.1 |
-| all | 86 | 122.0 | 334.0 | 612.1 | 165.5 |
+| Bench | Runs | CPU minutes, ead8413 | 16b4da9 | Extracted core, merged fingers (538ac3b) | Extracted core with separate fingers (70541d7) | First cut on the schematic |
+|---|---|---|---|---|---|---|
+| irr | 31 | 53.3 | 59.5 | 159.6 | 334.1 | 100.3 |
+| model | 9 | 28.9 | 21.4 | 43.1 (6 runs) | | |
+| psrr | 15 | 19.6 | 24.1 | 86.4 | 178.3 | 40.7 |
+| conversion | 12 | 12.4 | 15.0 | 42.2 | 94.1 | 23.1 |
+| current | 1 | 0.8 | 0.9 | 1.4 | 2.9 | 0.7 |
+| stability | 6 | 0.6 | 0.4 | 0.6 | 1.0 | 0.2 |
+| startup | 6 | 0.4 | 0.5 | 0.7 | 1.4 | 0.4 |
+| lo_drive | 3 | 0.1 | 0.1 | 0.1 | 0.2 | |
+| noise | 3 | 0.1 | under 0.1 | 0.1 | 0.1 | under 0.1 |
+| all | 86 | 116.2 | 122.0 | 334.0 | 612.1 | 165.5 |
 
-The four fault entries took 68 s (`signoff/arnquad.toml`) and 4 s (`signoff/ppf.toml`) of wall time, and the two drawn cells' configurations under a minute together.
+The model bench grew by its longer eMIX window. The two fault entries of `signoff/arnquad.toml` took 119 s of wall time and those of `signoff/ppf.toml` 4 s, and the two drawn cells' configurations under a minute together. `make linearity` (28 runs, about 30 CPU minutes) and `make model` (281 CPU minutes at commit 02c3ce3) run outside CI.
 
 ## Running it
 
@@ -139,7 +143,7 @@ make test
 
 `make` alone netlists the schematics into `build/schematic/`, and `make layout` draws the two layouts into `build/layout/` and merges the switch core's extracted fingers. While you work on one bench, `signoff sim signoff/arnquad.toml BENCH --corner tt --samples 0` runs it at one corner without its mismatch samples, and `--schematic` runs it on the schematics of the drawn cells.
 
-`make model` runs the model's block analyses, never the whole-circuit transient: the band (300, 433.92, 600 and 930 MHz) at the three corners without mismatch, then `DRAWS` mismatch draws (200 by default) at 433.92 MHz at each corner of `MODEL_CORNERS`, where `DRAWS_tt`, `DRAWS_ss_cold` or `DRAWS_ff_hot` sets one corner's own count. It writes `doc/model/band.csv`, `draws.csv` and `summary.md`, failures included, with the commands that made them. A draw takes about two CPU minutes. The filter's design aid prints the least wrong-sequence rejection and the most loss of an ideal RC filter wired as `ppf`:
+`make model` runs the model's block analyses, never the whole-circuit transient: the band (300, 433.92, 600 and 930 MHz) at the three corners without mismatch, then `DRAWS` mismatch draws (200 by default) at 433.92 MHz at each corner of `MODEL_CORNERS`, where `DRAWS_tt`, `DRAWS_ss_cold` or `DRAWS_ff_hot` sets one corner's own count. It writes `doc/model/band.csv`, `draws.csv` and `summary.md`, failures included, with the commands that made them. A draw takes one to two CPU minutes. The filter's design aid prints the least wrong-sequence rejection and the most loss of an ideal RC filter wired as `ppf`:
 
 ```
 PYTHONPATH=python python3 -m arnquad.model polyphase --r 200 320 510 820 --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6

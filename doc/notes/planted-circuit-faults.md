@@ -57,16 +57,16 @@ The two capacitors that cancel the common-mode sense pole in `schematic/cmfb.sch
 
 The figure is the worst phase margin of the four loops (differential and common mode of the I and Q amplifiers) in the stability bench. The limit is 55 degrees.
 
-| Corner | Temperature | Clean | With the fault |
-|---|---|---|---|
-| tt | -40 C | 72.8 deg | 26.2 deg |
-| tt | 85 C | 69.3 deg | 25.9 deg |
-| ss_cold | -40 C | 76.6 deg | 27.6 deg |
-| ss_cold | 85 C | 73.9 deg | 27.8 deg |
-| ff_hot | -40 C | 67.4 deg | 23.5 deg |
-| ff_hot | 85 C | 61.9 deg | 23.0 deg |
+| Corner | Temperature | Clean | With the fault | Clean, new first stage | With the fault, new first stage |
+|---|---|---|---|---|---|
+| tt | -40 C | 72.8 deg | 26.2 deg | 86.8 deg | 30.5 deg |
+| tt | 85 C | 69.3 deg | 25.9 deg | 76.2 deg | 26.2 deg |
+| ss_cold | -40 C | 76.6 deg | 27.6 deg | 92.8 deg | 33.3 deg |
+| ss_cold | 85 C | 73.9 deg | 27.8 deg | 81.2 deg | 29.4 deg |
+| ff_hot | -40 C | 67.4 deg | 23.5 deg | 78.3 deg | 25.7 deg |
+| ff_hot | 85 C | 61.9 deg | 23.0 deg | 68.2 deg | 21.2 deg |
 
-Only the common-mode loops lose margin. The differential loops stay within 1 degree of their clean values.
+Only the common-mode loops lose margin. The differential loops stay within 1 degree of their clean values. The last two columns are the CI run at commit ead8413, after the folded cascode was replaced by a PMOS pair on NMOS loads (design note "Amplifier noise at 4 MHz"), and the fault is caught at every point as before.
 
 ### Slips that were not kept
 
