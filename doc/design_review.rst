@@ -325,7 +325,8 @@ the followers' degenerated sinks and the project's noise budget:
        4 MHz at tt (6.41 before) and the estimate 22.9, 21.7 and 24.2 dB at tt, ss_cold and ff_hot,
        23.1 dB at tt with a 1 MHz IF (design notes "Amplifier noise at 4 MHz" and "RF-side noise").
      - ``noise`` at every corner, project rows noise_budget_typical (24 dB at tt) and noise_budget
-       (25 dB at every corner); the same bench with ``--at fif=1e6`` by hand
+       (25 dB at every corner), 22.9 dB at tt and 24.2 dB at ff_hot in the CI run at commit ead8413;
+       the same bench with ``--at fif=1e6`` by hand
    * - 26
      - The proposed first stage latches with its outputs at VDD (third round, finding 21)
      - With every output at VDD the inputs follow through the feedback resistors, the low-Vt pair
@@ -336,7 +337,9 @@ the followers' degenerated sinks and the project's noise budget:
        latched at every corner, through the common-mode replica's diode, and was fixed before any other
        bench ran (design note "Amplifier latched with its outputs at VDD").
      - ``startup`` second run with every output started at VDD (locked power_up row); the bench now
-       times every output against VCM's final value, because VCM settles behind its decoupling
+       times every output against VCM's final value, because VCM settles behind its decoupling. In the
+       CI run at commit ead8413 the outputs settled from VDD within 0.7 us and the whole power-up took
+       7.01 us at its worst (ss_cold, 85 C), set by VCM
    * - 27
      - An amplifier noise of 2.5 nV/rtHz does not give 23 dB (third round, finding 22)
      - Scaling the amplifiers' share gave 24.0 dB at tt and 24.9 dB at ff_hot. The pair's gm rises
@@ -346,4 +349,5 @@ the followers' degenerated sinks and the project's noise budget:
        capacitors grew from 0.85 to 2.9 pF with 680 ohm nulling resistors. The differential loop
        crosses at 43 to 49 MHz at 85 C and 77 to 82 MHz at -40 C, with 68.2 degrees of margin at its
        worst (ff_hot, 85 C).
-     - ``noise`` and ``stability`` at every corner (project noise rows, locked phase_margin row)
+     - ``noise`` and ``stability`` at every corner (project noise rows, locked phase_margin row,
+       68.2 degrees at its worst in the CI run at commit ead8413)
