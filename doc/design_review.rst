@@ -199,7 +199,8 @@ the runs that now cover them:
      - medium
      - Larger, degenerated sinks. Three recorded attempts reached 29.5, 27.6 and 31.3 dB at tt, ss_cold
        and ff_hot; the filter and followers alone give about 22 dB, so the stretch row stays open
-       (design note "Amplifier noise at 4 MHz").
+       (design note "Amplifier noise at 4 MHz"). The first stage was later rebuilt without folding
+       sinks (row 25 below).
      - ``noise`` at every corner (stretch noise_figure row, listed in ``signoff/pending``)
    * - 18
      - The LO gate misses the plan's 80 ps rise at the slow cold corner
