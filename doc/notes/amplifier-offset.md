@@ -71,3 +71,5 @@ Note that about 6 mV remains without mismatch, so the offset row is not set by m
 | Image rejection with mismatch | irr, 2 samples a corner | 53.6 dB worst (ss cold, sample 1) | 44.6 dB worst |
 
 The input-pair tail keeps 308 mV above its Vdsat at ss, 1.62 V, -40 C (tail_margin_mv), the sinks 162 mV, the CMFB tails 218 mV and the CMFB replica 162 mV. The conversion rows with the LO at 300 and 930 MHz were not rerun.
+
+The folding sinks are gone from the rebuilt first stage (design note "Amplifier noise at 4 MHz"), whose NMOS loads sit over 600 ohm, so their threshold mismatch reaches the output divided by the degeneration. In the CI run at commit ead8413 the worst offset of the ten samples at each corner was 16.5 mV (tt, sample 5), against 29.4 mV before, and the worst supply rejection 47.8 dB (ss_cold, sample 5). The fit of the offset against each pair's threshold difference was not repeated for the new stage.
