@@ -59,7 +59,7 @@ The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 wit
 
 The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the whole circuit's on ff_hot sample 2, where both sides read 77 dB, and the mixer transients' on the others. The mixer transients project over two IF periods, because over one their floor sat near 90 dB and that sample missed the row by 4.7 dB in the CI run before (design note "Model floor within 15 dB of a good mismatch sample"). The block CPU rose from 57 to 68 s a sample to 101 to 128 s, partly for the longer window (about 25% by the note's own runs) and partly because `make model` ran beside this CI run at the lowest priority, so these CPU times are upper bounds. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 2.3 to 3.3% a corner over the 200 committed draws, from the share table of `doc/model/summary.md`), although it reaches a third on the rare draw whose direct term is small (ff_hot sample 2 above), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 11 to 22% of the leak at 433.92 MHz (from the errors in `doc/model/band.csv`). The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
 
-`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). It last ran at commit 02c3ce3, the first commit of the new first stage, with 100 draws at tt and 50 at each of ss_cold and ff_hot, as many as the cores allowed beside the other work of that change. Its block analyses took 281 CPU minutes in all by ngspice's own count (17 for the band, 124, 83 and 57 for the draws at tt, ss_cold and ff_hot), 67 to 97 s a draw, with five draws at a time beside other simulations. Against the 35 dB limit at 433.92 MHz the model gives:
+`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). It last ran at commit 02c3ce3, the first commit of the new first stage, whose eMIX transients still projected over one IF period (two since ead8413, which moved the model's figure by under 0.9 dB on the runs of the design note "Model floor within 15 dB of a good mismatch sample"), with 100 draws at tt and 50 at each of ss_cold and ff_hot, as many as the cores allowed beside the other work of that change. Its block analyses took 281 CPU minutes in all by ngspice's own count (17 for the band, 124, 83 and 57 for the draws at tt, ss_cold and ff_hot), 67 to 97 s a draw, with five draws at a time beside other simulations. Against the 35 dB limit at 433.92 MHz the model gives:
 
 | Corner | Draws | Failed | Worst | Median | Least floor margin | Product term share, median (range) |
 |---|---|---|---|---|---|---|
