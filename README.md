@@ -59,15 +59,15 @@ The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 wit
 
 The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the whole circuit's on ff_hot sample 2, where both sides read 77 dB, and the mixer transients' on the others. The mixer transients project over two IF periods, because over one their floor sat near 90 dB and that sample missed the row by 4.7 dB in the CI run before (design note "Model floor within 15 dB of a good mismatch sample"). The block CPU rose from 57 to 68 s a sample to 101 to 128 s, partly for the longer window (about 25% by the note's own runs) and partly because `make model` ran beside this CI run at the lowest priority, so these CPU times are upper bounds. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 2.3 to 3.3% a corner over the 200 committed draws, from the share table of `doc/model/summary.md`), although it reaches a third on the rare draw whose direct term is small (ff_hot sample 2 above), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 11 to 22% of the leak at 433.92 MHz (from the errors in `doc/model/band.csv`). The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
 
-`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). It last ran at commit 02c3ce3, the first commit of the new first stage, whose eMIX transients still projected over one IF period (two since ead8413, which moved the model's figure by under 0.9 dB on the runs of the design note "Model floor within 15 dB of a good mismatch sample"), with 100 draws at tt and 50 at each of ss_cold and ff_hot, as many as the cores allowed beside the other work of that change. Its block analyses took 281 CPU minutes in all by ngspice's own count (17 for the band, 124, 83 and 57 for the draws at tt, ss_cold and ff_hot), 67 to 97 s a draw, with five draws at a time beside other simulations. Against the 35 dB limit at 433.92 MHz the model gives:
+`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). It last ran at commit ead8413, with 100 draws at tt and 50 at each of ss_cold and ff_hot, as many as the cores allowed beside the other work of that change. Its block analyses took 456 CPU minutes by ngspice's own count (26 for the band, 207, 129 and 95 for the draws at tt, ss_cold and ff_hot), 111 to 152 s a draw, with eight draws at a time beside two CI runs, so these are upper bounds. Against the 35 dB limit at 433.92 MHz the model gives:
 
 | Corner | Draws | Failed | Worst | Median | Least floor margin | Product term share, median (range) |
 |---|---|---|---|---|---|---|
-| tt | 100 | 0 | 43.2 dB | 57.0 dB | 11.2 dB, 2 draws within 20 dB | 2.3% (0.3 to 21.7%) |
-| ss_cold | 50 | 0 | 43.2 dB | 56.0 dB | 14.7 dB, 2 draws within 20 dB | 3.0% (0.6 to 37.2%) |
-| ff_hot | 50 | 0 | 43.1 dB | 57.7 dB | 15.3 dB, 3 draws within 20 dB | 3.3% (0.7 to 34.0%) |
+| tt | 100 | 0 | 43.2 dB | 56.9 dB | 21.9 dB, none within 20 dB | 2.3% (0.3 to 21.4%) |
+| ss_cold | 50 | 0 | 43.3 dB | 55.9 dB | 15.3 dB, 1 draw within 20 dB | 3.0% (0.6 to 34.1%) |
+| ff_hot | 50 | 0 | 43.1 dB | 57.7 dB | 24.3 dB, none within 20 dB | 3.3% (0.7 to 35.7%) |
 
-The columns are those of `doc/model/summary.md`. The draws within 20 dB of their floor are draws far above the limit, whose figure is then a lower bound. The product term's share is largest on the draws whose direct term happens to be small. With the old first stage the worst of 200 draws a corner was 40.2 to 40.8 dB and the median 52.9 to 53.2 dB. Without mismatch the model meets the extracted transistors within 1.4 dB across the band at every corner (model against transistors: tt 81.6 against 81.5 dB at 300 MHz, 71.1 against 70.6 dB at 433.92 MHz, 63.6 against 63.0 dB at 930 MHz; ss_cold 76.8 against 76.0 dB, 70.1 against 69.8 dB, 62.7 against 62.5 dB; ff_hot 82.0 against 80.6 dB, 74.9 against 73.5 dB, 63.0 against 63.2 dB; transistors from the datasheet's irr runs across the band, `signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,433.92e6,930e6 -j 2`, at commit 7f9ecf5).
+The columns are those of `doc/model/summary.md`. The draws within 20 dB of their floor are draws far above the limit, whose figure is then a lower bound. The product term's share is largest on the draws whose direct term happens to be small. With the old first stage the worst of 200 draws a corner was 40.2 to 40.8 dB and the median 52.9 to 53.2 dB. Without mismatch the model meets the extracted transistors within 1.4 dB across the band at every corner (model against transistors: tt 81.6 against 81.5 dB at 300 MHz, 70.7 against 70.6 dB at 433.92 MHz, 63.7 against 63.0 dB at 930 MHz; ss_cold 76.8 against 76.0 dB, 69.7 against 69.8 dB, 62.7 against 62.5 dB; ff_hot 82.0 against 80.6 dB, 74.0 against 73.5 dB, 63.1 against 63.2 dB; transistors from the datasheet's irr runs across the band, `signoff sim signoff/arnquad.toml irr --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,433.92e6,930e6 -j 2`, at commit 7f9ecf5).
 
 ### Noise
 
@@ -123,7 +123,7 @@ CPU minutes of each bench in the CI run above, read from the run folders by `too
 | noise | 3 | 0.1 | under 0.1 | 0.1 | 0.1 | under 0.1 |
 | all | 86 | 116.2 | 122.0 | 334.0 | 612.1 | 165.5 |
 
-The model bench grew by its longer eMIX window. The two fault entries of `signoff/arnquad.toml` took 119 s of wall time and those of `signoff/ppf.toml` 4 s, and the two drawn cells' configurations under a minute together. `make linearity` (28 runs, about 30 CPU minutes) and `make model` (281 CPU minutes at commit 02c3ce3) run outside CI.
+The model bench grew by its longer eMIX window. The two fault entries of `signoff/arnquad.toml` took 119 s of wall time and those of `signoff/ppf.toml` 4 s, and the two drawn cells' configurations under a minute together. `make linearity` (28 runs, about 30 CPU minutes) and `make model` (456 CPU minutes at commit ead8413, beside other runs) run outside CI.
 
 ## Running it
 

@@ -6,9 +6,9 @@ The model takes eRF, eLO and eMIX from block analyses of each corner and mismatc
 
 | Corner | Draws | Failed | Worst | 1st percentile | Median | Least floor margin | Noise estimate (median) |
 |---|---|---|---|---|---|---|---|
-| ff_hot | 50 | 0 | 43.1 dB | 43.1 dB | 57.7 dB | 15.3 dB, 3 within 20 dB | 22.6 dB |
-| ss_cold | 50 | 0 | 43.2 dB | 43.2 dB | 56.0 dB | 14.7 dB, 2 within 20 dB | 21.3 dB |
-| tt | 100 | 0 | 43.2 dB | 43.2 dB | 57.0 dB | 11.2 dB, 2 within 20 dB | 21.8 dB |
+| ff_hot | 50 | 0 | 43.1 dB | 43.1 dB | 57.7 dB | 24.3 dB, 0 within 20 dB | 22.6 dB |
+| ss_cold | 50 | 0 | 43.3 dB | 43.3 dB | 55.9 dB | 15.3 dB, 1 within 20 dB | 21.3 dB |
+| tt | 100 | 0 | 43.2 dB | 43.2 dB | 56.9 dB | 21.9 dB, 0 within 20 dB | 21.8 dB |
 
 ## Share of each term in the leak
 
@@ -16,26 +16,26 @@ Each share is a term's magnitude in percent of the model's leak |eRF eLO / 2 + e
 
 | Corner | Draws with a share | Not recorded | Product term eRF eLO / 2, median (range) | Direct term eMIX, median (range) |
 |---|---|---|---|---|
-| ff_hot | 50 | 0 | 3.32% (0.68 to 33.95) | 101.06% (95.25 to 119.15) |
-| ss_cold | 50 | 0 | 3.01% (0.57 to 37.22) | 99.26% (70.49 to 104.58) |
-| tt | 100 | 0 | 2.29% (0.34 to 21.73) | 99.39% (89.74 to 104.24) |
+| ff_hot | 50 | 0 | 3.28% (0.68 to 35.67) | 101.07% (95.18 to 117.39) |
+| ss_cold | 50 | 0 | 2.99% (0.57 to 34.11) | 99.23% (71.54 to 104.48) |
+| tt | 100 | 0 | 2.30% (0.34 to 21.39) | 99.36% (90.08 to 104.07) |
 
 ## Band without mismatch
 
 | Corner | LO | Model | Floor margin | Noise estimate |
 |---|---|---|---|---|
-| ff_hot | 300.00 MHz | 82.0 dB | 23.5 dB | 22.8 dB |
-| ff_hot | 433.92 MHz | 74.9 dB | 16.5 dB | 22.5 dB |
-| ff_hot | 600.00 MHz | 67.1 dB | 35.6 dB | 22.5 dB |
-| ff_hot | 930.00 MHz | 63.0 dB | 32.1 dB | 22.8 dB |
-| ss_cold | 300.00 MHz | 76.8 dB | 26.9 dB | 21.6 dB |
-| ss_cold | 433.92 MHz | 70.1 dB | 22.3 dB | 21.3 dB |
-| ss_cold | 600.00 MHz | 68.0 dB | 29.4 dB | 21.2 dB |
-| ss_cold | 930.00 MHz | 62.7 dB | 32.2 dB | 21.3 dB |
-| tt | 300.00 MHz | 81.6 dB | 22.8 dB | 22.1 dB |
-| tt | 433.92 MHz | 71.1 dB | 21.1 dB | 21.8 dB |
-| tt | 600.00 MHz | 67.2 dB | 38.0 dB | 21.7 dB |
-| tt | 930.00 MHz | 63.6 dB | 33.0 dB | 21.8 dB |
+| ff_hot | 300.00 MHz | 82.0 dB | 25.4 dB | 22.8 dB |
+| ff_hot | 433.92 MHz | 74.0 dB | 27.7 dB | 22.5 dB |
+| ff_hot | 600.00 MHz | 67.1 dB | 32.3 dB | 22.5 dB |
+| ff_hot | 930.00 MHz | 63.1 dB | 30.7 dB | 22.8 dB |
+| ss_cold | 300.00 MHz | 76.8 dB | 24.1 dB | 21.6 dB |
+| ss_cold | 433.92 MHz | 69.7 dB | 24.9 dB | 21.3 dB |
+| ss_cold | 600.00 MHz | 67.9 dB | 25.4 dB | 21.2 dB |
+| ss_cold | 930.00 MHz | 62.7 dB | 24.7 dB | 21.3 dB |
+| tt | 300.00 MHz | 81.6 dB | 28.2 dB | 22.1 dB |
+| tt | 433.92 MHz | 70.7 dB | 25.6 dB | 21.8 dB |
+| tt | 600.00 MHz | 67.2 dB | 33.1 dB | 21.7 dB |
+| tt | 930.00 MHz | 63.7 dB | 27.3 dB | 21.8 dB |
 
 Without mismatch the mixer transients resolve the rejection only to within their floor, so a band figure whose margin is under 20 dB is a lower bound.
 
@@ -52,8 +52,8 @@ Ideal filter wired as ppf, driven differentially from an ideal source:
 ## Commands
 
 ```
-signoff sim signoff/arnquad.toml model --at whole=0 -j 5 --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,433.92e6,600e6,930e6 --out build/model/band
-signoff sim signoff/arnquad.toml model --at whole=0 -j 5 --corner CORNER --samples N --out build/model/draws-CORNER  (CORNER=N in tt=100 ss_cold=50 ff_hot=50)
+signoff sim signoff/arnquad.toml model --at whole=0 -j 8 --corner tt,ss_cold,ff_hot --samples 0 --at flo=300e6,433.92e6,600e6,930e6 --out build/model/band
+signoff sim signoff/arnquad.toml model --at whole=0 -j 8 --corner CORNER --samples N --out build/model/draws-CORNER  (CORNER=N in tt=100 ss_cold=50 ff_hot=50)
 PYTHONPATH=python /opt/eda/bin/python3 -m arnquad.model polyphase --r 200 320 510 820 --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6
 PYTHONPATH=python /opt/eda/bin/python3 -m arnquad.model polyphase --r 260 416 663 1066  --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6
 PYTHONPATH=python /opt/eda/bin/python3 -m arnquad.model polyphase --r 140 224 357 574  --c 0.66e-12 0.72e-12 0.78e-12 0.84e-12 --load 10e-15 --from 300e6 --to 930e6
