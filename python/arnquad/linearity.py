@@ -49,6 +49,16 @@ class Point:
     def gain_db(self):
         return db(self.first / self.half_source_v)
 
+    @property
+    def iip3_low_dbm(self):
+        """This level's intercept from the +3 MHz product against the tone beside it."""
+        return self.pin_dbm + db(self.first / self.low_product) / 2
+
+    @property
+    def iip3_high_dbm(self):
+        """This level's intercept from the +6 MHz product against the tone beside it."""
+        return self.pin_dbm + db(self.second / self.high_product) / 2
+
 
 @dataclass
 class Intercept:
@@ -166,8 +176,8 @@ def intercept(points):
     levels = [point.pin_dbm for point in points]
     low = [db(point.low_product) for point in points]
     high = [db(point.high_product) for point in points]
-    low_each = [point.pin_dbm + (db(point.first) - product) / 2 for point, product in zip(points, low)]
-    high_each = [point.pin_dbm + (db(point.second) - product) / 2 for point, product in zip(points, high)]
+    low_each = [point.iip3_low_dbm for point in points]
+    high_each = [point.iip3_high_dbm for point in points]
     low_steps, low_fit = slopes(levels, low)
     high_steps, high_fit = slopes(levels, high)
     result = Intercept(float(np.mean(low_each)), float(np.mean(high_each)), low_steps, high_steps, low_fit, high_fit,
@@ -455,8 +465,8 @@ def bench(folder):
     if point.tones == 2:
         print(f"im3_low_dbc = {db(point.low_product / point.first):.4f}")
         print(f"im3_high_dbc = {db(point.high_product / point.second):.4f}")
-        print(f"iip3_low_dbm = {point.pin_dbm + db(point.first / point.low_product) / 2:.4f}")
-        print(f"iip3_high_dbm = {point.pin_dbm + db(point.second / point.high_product) / 2:.4f}")
+        print(f"iip3_low_dbm = {point.iip3_low_dbm:.4f}")
+        print(f"iip3_high_dbm = {point.iip3_high_dbm:.4f}")
         print(f"floor_margin_db = {db(min(point.low_product, point.high_product) / point.floor):.4f}")
     return 0
 
