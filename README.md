@@ -127,7 +127,7 @@ The model bench grew by its longer eMIX window. The two fault entries of `signof
 
 ## Running it
 
-You need ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, the SKY130 PDK (sky130A) under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+You need ngspice 45, xschem, Magic, Netgen, KLayout, Python 3 with NumPy, pytest and matplotlib (which `.ci/run` installs), the SKY130 PDK (sky130A) under `$PDK_ROOT`, and the `signoff` command, the project's sign-off tool. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Run the image-rejection bench at the typical corner (it netlists the schematics and draws and extracts the two layouts first):
 
