@@ -11,7 +11,8 @@ The OTA's first stage is a low-Vt PMOS pair on NMOS loads with no folding curren
 | MTAIL | 2200/1 | 1.26 mA | L 1 halves the output conductance that feeds the common-mode loop |
 | MINP, MINN (low Vt, body on VDD) | 2800/1 | 0.63 mA each | gm 9.6 mS; the body lifts the tail so the drains keep 0.17 V at ff hot |
 | MLOADP, MLOADN on CMC | 200/1 over 600 ohm | 0.66 mA each | the resistor sets the load noise; a larger gate slows the CMC pole |
-| MLIFTP, MLIFTN on VBP | 50/1 | 29 uA each | lift X when the outputs start at VDD |
+| MLIFTP, MLIFTN on VBP | 46/1 | 26 uA each | lift X when the outputs start at VDD |
+| MKEEPP, MKEEPN (low Vt) on VBP | 1/4 | 2.5 uA each | hold X up while the supply rises, so the operating point is found without the transient fallback (design note "Operating point found only by the transient fallback at -40 C") |
 | CCP, CCN and RZP, RZN | 2.9 pF, 680 ohm | | Miller capacitors scaled with the pair's gm |
 
 The CMFB keeps its sense network and error pair. The error pair's drain no longer drives CMC, because CMC now sits 1.1 to 1.37 V above VSS and the pair's drain must stay below about 0.85 V at ff hot. It drives the drain of a replica of a quarter of a load (MRC and RRC, same fingers and resistor units), whose gate is CMC. A wide low-Vt diode (MCG) fed with 4 uA from VBP holds that drain a Vgs below CMC. A 1 pF capacitor across the 5 kohm RDEG gives a phase lead at the common-mode crossing. Every current source on VBP in the first stage and the CMFB is L 1, so their ratios hold at every corner even though they do not match the L 0.5 VBP diode.
