@@ -352,3 +352,17 @@ the followers' degenerated sinks and the project's noise budget:
        worst (ff_hot, 85 C).
      - ``noise`` and ``stability`` at every corner (project noise rows, locked phase_margin row,
        68.2 degrees at its worst in the CI run at commit ead8413)
+   * - 28
+     - Operating points at -40 C come only from the transient fallback (fourth round, finding 28)
+     - 21 of the CI's runs (stability at tt and ss_cold at -40 C, nine irr and five psrr samples at
+       ss_cold, noise at ss_cold, four conversion runs) reached their operating point only after gmin
+       and source stepping failed, and so did the model bench's decks at ss_cold.
+     - medium
+     - A 1/4 low-Vt keeper from VBP beside each lift, with the lifts at 46/1 so the sum stays. Below
+       about 1.1 V at ss_cold every regular PMOS source is off, and the first stage had a branch with
+       its outputs at VDD that ends below the supply, which gmin and source stepping followed and
+       lost. The keeper holds X up on the way, so that branch never forms. The model's switch deck,
+       at its tolerance of 1e-6, runs with a junction gmin of 1e-9 S (design note "Operating point
+       found only by the transient fallback at -40 C").
+     - Every run of CI rendered with a lone ``op`` in place of each transient: 26 of 77 fell back
+       before, none after; ``startup`` both runs at every corner at -40 and 85 C, none stuck

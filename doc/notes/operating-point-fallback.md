@@ -1,9 +1,72 @@
 # Operating point found only by the transient fallback at -40 C
 
-With the new amplifier first stage and the degenerated follower sinks together, ngspice's Newton iteration no longer finds the operating point of some whole-circuit decks at -40 C. Gmin stepping and source stepping both fail, and ngspice falls back to a transient operating point, which signoff reports as a note. In the CI runs at commits ed13a6a and ead8413 this happened in stability at tt and ss_cold at -40 C (nine times a run, once for each .op and .ac), in nine of the ten irr samples and all five psrr samples at ss_cold, in the noise run at ss_cold, and in four of the conversion runs at -40 C or ss_cold. No run at 85 C or at ff_hot needed it. On a copy of the noise bench's operating point at ss_cold, the new amplifier with the bias cell of before and the amplifier of before with the new bias cell each converged by gmin stepping. The stability bench at tt, -40 C already needed the fallback with the new amplifier and the bias cell of before.
+With the new amplifier first stage and the degenerated follower sinks together, ngspice's Newton iteration no longer found the operating point of some whole-circuit decks at -40 C. Gmin stepping and source stepping both failed, and ngspice fell back to a transient operating point, which signoff reports as a note. In the CI runs at commits ed13a6a and ead8413 this happened in stability at tt and ss_cold at -40 C (nine times a run, once for each .op and .ac), in nine of the ten irr samples and all five psrr samples at ss_cold, in the noise run at ss_cold, and in four of the conversion runs at -40 C or ss_cold. The model bench's own decks, which signoff does not read for the note, fell back too: every block deck of both samples and of the `erf_abs` run at ss_cold, and the switch deck with every switch open at tt.
 
-The state that the fallback reaches is the intended one. In the noise bench at ss_cold the outputs sit 2.2 mV below VCM, CMC at 1.365 V and the first-stage outputs at 0.818 V, and every row of the CI run at commit ead8413 passes, with power-up settling checked separately from a supply ramp and from outputs at VDD. A transient operating point can still leave a bistable node wherever the ramp puts it, so this stays open.
+## How it was counted
 
-**Cause, as far as it was traced.** On a copy of the noise bench's operating point at ss_cold, the fallback goes away when the tia is removed, when two of the four followers are removed, or when the CMFB's MPB feeds 8 uA into CMC in place of 4 uA. More supply resistance or more Newton iterations (`itl1`, `gminsteps`, `srcsteps`) did not help. The node that fails is therefore the high-impedance CMC and replica-drain pair of the CMFB, which MPB alone biases while the error pair is off, and the followers' extra current only tips the iteration over.
+Every deck and point that CI runs was rendered by signoff from a copy of the configuration whose irr, psrr, conversion and current decks hold a lone `op` in place of their transients, with the stability, startup, noise and lo_drive decks as they are, and the model bench replaced by a script that renders its block decks as they are and its transients (the LO drivers, the two eMIX runs and the whole-circuit irr deck) as a lone `op`. That is 77 runs: irr 31, psrr 15, conversion 12, stability 6, startup 6, noise 3, lo_drive 3, current 1, and the model bench's 9 (samples 1 and 2 at every corner and the `erf_abs` run at every corner). A run counts once however many of its analyses fell back.
 
-**Not fixed.** A larger MPB raises the current that the loads keep with the outputs at VDD to that of the lifts, which brings back the latch that the lifts prevent (design note "Amplifier latched with its outputs at VDD"), so the fix needs the lifts and MPB resized together and the startup, stability and noise benches run again. That was not done.
+| Bench | Runs | Fallback before | After the keepers | After the switch-deck gmin |
+|---|---|---|---|---|
+| irr | 31 | 9 (ss_cold samples 1 to 8 and 10) | 0 | 0 |
+| psrr | 15 | 5 (ss_cold, every sample) | 0 | 0 |
+| conversion | 12 | 4 (tt and ss_cold at -40 C, ss_cold at 300 and 930 MHz) | 0 | 0 |
+| stability | 6 | 2 (tt and ss_cold at -40 C) | 0 | 0 |
+| noise | 3 | 1 (ss_cold) | 0 | 0 |
+| startup, lo_drive, current | 10 | 0 | 0 | 0 |
+| model | 9 | 5 (ss_cold samples 1 and 2 and `erf_abs`, every block deck; tt sample 1 and `erf_abs`, switch deck) | 4 (switch deck: ss_cold samples 1 and 2 and `erf_abs`, tt sample 1) | 0 |
+| all | 77 | 26 | 4 | 0 |
+
+## Cause
+
+A DC sweep of the supply in the noise deck at ss_cold shows it. Below about 1.1 V, VBP sits at 0 V and every regular-Vt PMOS source (tail, lifts, MPB, the output stage's sources) is in weak inversion, because the PMOS threshold is near 1 V at ss and -40 C. There the first stage has a branch on which its outputs follow VDD, the inputs follow the outputs through the feedback resistors, the pair is off and X is too low to turn the second stage on. The lifts are as weak as everything else on that branch. The sweep jumps between that branch and the intended state from 0.7 to 1.1 V, and above 1.14 V it is smooth. Source stepping follows the branch from 0 V and fails where it ends, and gmin stepping fails the same way. From the full supply the intended state is the only one, which is why the transient fallback reaches it.
+
+So the trace of the first version of this note (the CMFB's CMC node and replica drain, biased by MPB's 4 uA alone while the error pair is off) was the symptom. Whether Newton converges depends on the ratio of what the loads keep with the outputs at VDD (4 x MPB) to the lift current: every sizing that converged without the fallback had the latch back at the full supply, and every sizing without the latch fell back.
+
+## Attempts
+
+Each attempt was checked on copies of twelve rendered decks that fell back (noise, stability at tt and ss_cold at -40 C, irr and psrr ss_cold samples, two conversion runs, and the model's switch, held, amplifier and eMIX decks), with the operating point's output voltages beside the count.
+
+| # | Change | Decks that fell back | Outputs at the operating point | Startup |
+|---|---|---|---|---|
+| 1 | MPB 12/1 (8 uA), the fix the first trace suggested | 0 of 12 | 1.41 to 1.62 V, the latch at VDD | not run, the latch is a DC solution |
+| 2 | MPB 12/1 and lifts 100/1 together (8 uA against about 56 uA) | 9 of 12 | | not run |
+| 3 | MPB 9/1 (6 uA) | 10 of 12 | | not run |
+| 4 | Lifts 30/1 and 20/1 (about 17 and 12 uA) | 1 and 0 of 12 | at VDD, or I at 1.46 V and Q at VDD | not run |
+| 5 | Low-Vt lifts 5/1 in place of the lifts | 0 of 12 | 70 to 100 mV below VCM (56 uA a lift at tt) | not run |
+| 6 | A low-Vt keeper beside each lift: 1/4, 1/2 and 2/2 | 0 of 12 each | 5 to 6, 11 to 14 and 24 to 28 mV lower than before | 1/4 with 50/1 lifts: settles at every corner, power-up 7.83 us at ss_cold, 85 C |
+| 7 | Keeper 1/4 with the lifts at 46/1 (kept) | 0 of 12, and 4 of the 77 runs (the switch deck) | within 7 mV of VCM | settles at every corner, see below |
+
+The keeper conducts before the regular devices as the supply rises, so X rises and the second stage holds the outputs low on the way up, and the branch at VDD never forms. The same sweep with the keepers converges at every step: X follows VDD from 0.3 V, the outputs stay at 0 V up to 0.84 V, and from there they rise smoothly to VCM. With the 50/1 lifts the keeper's 2 to 5 uA lowered the output common mode by 5 to 7 mV, and the outputs, which follow VCM up, reached 20 mV of its final value later (power-up 7.01 to 7.83 us at ss_cold, 85 C). Taking the lifts to 46/1 gives back the keeper's current, so the loads carry what they did.
+
+| Point | Lift | Keeper | Outputs less VCM, before | After |
+|---|---|---|---|---|
+| tt, -40 C | 27.9 uA | 3.9 uA | +1.9 mV | -1.1 mV |
+| tt, 85 C | 25.6 uA | 2.5 uA | -1.7 mV | -2.6 mV |
+| ss_cold, -40 C | 28.9 uA | 3.1 uA | -2.3 mV | -3.8 mV |
+| ss_cold, 85 C | 26.7 uA | 2.0 uA | -7.1 mV | -6.7 mV |
+| ff_hot, -40 C | 26.8 uA | 4.7 uA | +3.2 mV | -1.0 mV |
+| ff_hot, 85 C | 24.4 uA | 3.0 uA | -0.1 mV | -2.0 mV |
+
+The lifts' 24 to 29 uA at the operating point, with the keepers' current beside them, still stand against the 14 to 16 uA that the loads keep with the outputs at VDD (4 x MPB), and the startup bench's second run settles at every corner.
+
+## The switch deck of the model
+
+The model's switch deck runs at a relative tolerance of 1e-6 with a voltage tolerance of 1e-9, because its conductances come from a few millivolts across each switch. With the keepers it still fell back at ss_cold (every analysis of sample 1) and at tt sample 1 (the four analyses with every switch open). This is not a second state: a `.nodeset` of the outputs at the operating point still fell back, and the same deck converged at the configuration's tolerance of 1e-4. It converged with the switch core removed, or with both amplifiers replaced by resistors, and still fell back with one amplifier, the followers, the drivers or the decoupling removed. These did not help: `itl1=2000`, `abstol=1e-10`, `vntol=1e-6`, `reltol=1e-5`, KLU, 200 gmin and source steps, a first `op` at 1e-4 before the one at 1e-6, the follower outputs' resistors to VCM at 100 and 10 Mohm, and `rshunt=1e12`. `rshunt=1e9` converged but moved the conductances by 0.4%.
+
+A junction gmin of 1e-9 S (`.option gmin=1e-9`, the default is 1e-12) converges at every point. Alone it let the follower outputs, with every switch open, sink to 0.09 V through their junctions against the 1 Gohm to VCM, which moved the follower impedance by 0.3%, so those resistors are now 1 Mohm (a load of about 1e-4 on the follower outputs). Against the old deck at ff_hot, where both converged, the conductances moved by 0.08% and the follower impedance by 0.013%, and against the fallback at ss_cold and tt by at most 0.15% and 0.04%.
+
+## Results with the fix
+
+The 77 runs above find every operating point by Newton, gmin or source stepping, and every one that prints the outputs has them within 25 mV of VDD / 4. The startup bench, both runs, at every corner at -40 and 85 C:
+
+| Corner | Ramp, before | Ramp, after | From VDD, before | From VDD, after | Stuck |
+|---|---|---|---|---|---|
+| tt, -40 C | 4.81 us | 5.02 us | 0.34 us | 0.34 us | none |
+| tt, 85 C | 5.36 us | 5.44 us | 0.52 us | 0.53 us | none |
+| ss_cold, -40 C | 6.07 us | 6.22 us | 0.65 us | 0.65 us | none |
+| ss_cold, 85 C | 7.01 us | 6.95 us | 0.56 us | 0.56 us | none |
+| ff_hot, -40 C | 3.85 us | 4.06 us | 0.34 us | 0.34 us | none |
+| ff_hot, 85 C | 4.24 us | 4.36 us | 0.51 us | 0.51 us | none |
+
+VCM's own settling (4.0 to 6.2 us) did not move. The ramp times that rose did so by the keepers' small shift of the common mode, which the outputs carry while they follow VCM up.
