@@ -10,8 +10,11 @@ Arnquad model, switch conductances and RF noise with the LO held
 .csparam level={vdd}
 .csparam test={test}
 
-* The conductances come from a few millivolts across each switch
-.option reltol=1e-6 vntol=1e-9
+* The conductances come from a few millivolts across each switch. At that tolerance Newton
+* stalled at -40 C with every switch open and fell back on a transient operating point. A
+* junction gmin of 1e-9 S lets Newton converge. Where both converged (ff_hot), it moved the
+* conductances by 0.08% and the follower impedance by 0.013%.
+.option reltol=1e-6 vntol=1e-9 gmin=1e-9
 
 * Supply through 1 ohm, reference current into IREF
 vsup supply 0 {vdd}
@@ -41,11 +44,12 @@ xloadq qp qn if_load
 iz 0 xdut.m0 dc 0 ac 0
 
 * With every switch open the follower outputs have no DC path, and the operating point
-* fell back on a transient. 1 Gohm to VCM sets them, loads them by under 1e-7 and is noiseless.
-rdc0 xdut.m0 xdut.vcm 1g noisy=0
-rdc90 xdut.m90 xdut.vcm 1g noisy=0
-rdc180 xdut.m180 xdut.vcm 1g noisy=0
-rdc270 xdut.m270 xdut.vcm 1g noisy=0
+* fell back on a transient. 1 Mohm to VCM sets them against the junction gmin, loads them by
+* under 1e-4 and is noiseless.
+rdc0 xdut.m0 xdut.vcm 1meg noisy=0
+rdc90 xdut.m90 xdut.vcm 1meg noisy=0
+rdc180 xdut.m180 xdut.vcm 1meg noisy=0
+rdc270 xdut.m270 xdut.vcm 1meg noisy=0
 
 * Test current through each switch from its follower output into its amplifier input,
 * named by the amplifier input and the phase that closes the switch
