@@ -40,8 +40,10 @@ xloadi ip in if_load
 xloadq qp qn if_load
 
 * KLU, a relative tolerance of 1e-3 (over the configuration's 1e-4) and a 40 ps ceiling on the step
-* cut the time points by 42 to 48% and moved the gain by 0.02 dB and the bandwidth by 0.005 MHz at most
-.option klu reltol=1e-3
+* cut the time points by 42 to 48% and moved the gain by 0.02 dB and the bandwidth by 0.005 MHz at most.
+* A truncation tolerance of 14 (trtol, default 7) cut them by a further 6 to 8% and moved the gain
+* by 0.005 dB and the bandwidth by 0.003 MHz at most.
+.option klu reltol=1e-3 trtol=14
 .tran 10p {settle+window} 0 40p
 
 .control

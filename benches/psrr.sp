@@ -26,7 +26,9 @@ xloadi ip in if_load
 xloadq qp qn if_load
 
 * KLU, a relative tolerance of 1e-3 (over the configuration's 1e-4) and a 40 ps ceiling on the step
-* cut the time points by 45% and moved the rejection by 0.2 dB, either channel's by 0.44 dB at most
+* cut the time points by 45% and moved the rejection by 0.2 dB, either channel's by 0.44 dB at most.
+* A truncation tolerance of 14 (trtol, default 7) was tried and left out, because it moved the
+* rejection by 0.43 dB at tt and 2.0 dB at ss_cold sample 5.
 .option klu reltol=1e-3
 .tran 10p {settle+window} 0 40p
 

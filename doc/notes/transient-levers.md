@@ -125,3 +125,34 @@ The conversion bench's ratio spans its LO at 930 MHz, where the time points fell
 ## The schematic at tt
 
 The datasheet's run of the benches on the schematics of the drawn cells, at commit 16b4da9 (`make datasheet-runs`), read the typical rejection at 93.75 dB with its floor at 103.51 dB, 9.76 dB apart, so `irr_floor_margin_typical` misses there and the run exits with status 1. That run is not a sign-off, because every sign-off bench simulates the extracted core. With the committed settings the schematic read 95.98 dB with its floor at 103.75 dB (design note "Switch core netlist with merged fingers"), 7.8 dB apart, so it was already within 10 dB of its floor before the levers, and the 2.2 dB between the two readings is a difference of two lower bounds.
+
+## Truncation tolerance
+
+ngspice's truncation tolerance (`trtol`, 7 by default) scales the local truncation error that sets each time step. A value of 14 was measured on the tree with the first-stage keepers (design note "Operating point found only by the transient fallback at -40 C"), as a separate `.option trtol=14` line above the `.tran` line of a copy of each rendered deck. The decks were rendered by signoff at each point and run by hand as under "Method", and read by the bench's own extractor. CPU is the user and system time from `/usr/bin/time -v`, beside other work on the machine's eight cores, so it scatters by 10 to 20% from run to run. The points are the lines of the wrdata record.
+
+The worst ss_cold sample is that of the last CI run: irr sample 6 (the lowest rejection at ss_cold) and psrr sample 5. The keepers add two devices to each amplifier, and ngspice draws a device's mismatch in netlist order, so every device after them (the rest of the I amplifier, the Q amplifier and the bias cell) now takes another draw. Sample 6 of irr at ss_cold is therefore not the same draw as in that CI run, and neither are the other samples below. The irr sample 2 at ff_hot was added because it held the least floor margin in that CI run, for both the irr floor row and the model bench's floor row. Conversion has no samples, and its ss_cold point is 85 C, where the bandwidth is lowest.
+
+| Bench | Point | trtol | CPU | Points | Figures |
+|---|---|---|---|---|---|
+| irr | tt, no mismatch | 7 | 111.6 s | 48,592 | irr_db 70.5924, floor 99.1663, floor_margin_db 28.5739, gain_db 14.2268, offset_mv 6.0659 |
+| irr | tt, no mismatch | 14 | 97.7 s | 43,736 | irr_db 70.8122, floor 99.0292, floor_margin_db 28.2170, gain_db 14.2235, offset_mv 6.1464 |
+| irr | ss_cold, sample 6 | 7 | 120.2 s | 47,985 | irr_db 54.6882, floor 95.9910, floor_margin_db 41.3028, gain_db 14.5198, offset_mv 1.9945 |
+| irr | ss_cold, sample 6 | 14 | 110.8 s | 43,736 | irr_db 54.7059, floor 95.9915, floor_margin_db 41.2856, gain_db 14.5313, offset_mv 2.0265 |
+| irr | ff_hot, sample 2 | 7 | 94.5 s | 46,771 | irr_db 60.9708, floor 107.5237, floor_margin_db 46.5528, gain_db 12.6889, offset_mv 9.9715 |
+| irr | ff_hot, sample 2 | 14 | 84.9 s | 43,129 | irr_db 60.9272, floor 107.2023, floor_margin_db 46.2751, gain_db 12.6863, offset_mv 9.9465 |
+| psrr | tt, no mismatch | 7 | 87.8 s | 83,765 | psrr_i_db 72.0447, psrr_q_db 58.5026, psrr_db 58.5026 |
+| psrr | tt, no mismatch | 14 | 79.7 s | 74,579 | psrr_i_db 66.9441, psrr_q_db 58.0769, psrr_db 58.0769 |
+| psrr | ss_cold, sample 5 | 7 | 89.3 s | 81,883 | psrr_i_db 57.0345, psrr_q_db 54.6273, psrr_db 54.6273 |
+| psrr | ss_cold, sample 5 | 14 | 84.2 s | 74,974 | psrr_i_db 59.5643, psrr_q_db 56.6060, psrr_db 56.6060 |
+| conversion | tt, 85 C | 7 | 52.3 s | 46,771 | gain_db 13.5213, bw_mhz 14.6989 |
+| conversion | tt, 85 C | 14 | 41.2 s | 43,736 | gain_db 13.5165, bw_mhz 14.7020 |
+| conversion | ss_cold, 85 C | 7 | 48.8 s | 46,771 | gain_db 13.1898, bw_mhz 12.1070 |
+| conversion | ss_cold, 85 C | 14 | 48.3 s | 43,129 | gain_db 13.1903, bw_mhz 12.1081 |
+
+The copies at trtol 7 reproduce signoff: its irr run at tt gave the figures of the first row, and its conversion run at tt and 85 C those of the first conversion row, to every digit that it prints.
+
+A truncation tolerance of 14 removed 6 to 11% of the time points. Only the conversion bench keeps it, as `trtol=14` on its `.option` line. Every one of its eight tones moved by 0.005 dB or less at both points, and the bandwidth by 0.003 MHz. The irr bench leaves it out, because the floor margin at tt fell by 0.36 dB and the floor at ff_hot sample 2 by 0.32 dB, although every floor stayed at least 28 dB above its figure. The psrr bench leaves it out, because the rejection moved by 0.43 dB at tt and by 2.0 dB at ss_cold sample 5, and the I channel at tt by 5.1 dB. The model bench runs the irr deck for its whole circuit, so it has no truncation tolerance either.
+
+The conversion bench took 12.4 CPU minutes in the CI run at commit ead8413, so 6 to 8% fewer points save about one CPU minute of the 116 there. The truncation tolerance alone does not take CI under 110 CPU minutes.
+
+With `trtol=14` on the conversion deck's `.option` line, signoff's own runs at tt, 85 C and at ss_cold, 85 C gave exactly the figures of the hand runs above. Over all twelve of its CI points the worst gain is 12.54 dB at ff_hot, 85 C (12.37 dB with the LO at 300 MHz and 11.57 dB at 930 MHz), and the least bandwidth 12.11 MHz at ss_cold, 85 C, against 12.5, 12.4, 11.6 dB and 12.1 MHz in the CI run at commit ead8413. At the seven points that also ran through signoff at trtol 7 (tt at -40 and 85 C, tt and ss_cold with the LO at 300 and 930 MHz, ss_cold at -40 C) the gain moved by 0.016 dB at most and the bandwidth by 0.007 MHz.
