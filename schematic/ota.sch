@@ -74,7 +74,7 @@ C {lab_pin.sym} 220 -400 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {low Vt for tail headroom at ss cold,\n0.22 uA/um for gm/I near 15, L 1 for\nfirst-stage gain, body on VDD lifts the\ntail so the drains keep 0.17 V at ff hot} 180 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MLIFTP
 L=1
-W=46
+W=42
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -92,7 +92,7 @@ C {lab_pin.sym} 620 -570 0 1 {name=l15 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 620 -600 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -600 0 0 {name=MLIFTN
 L=1
-W=46
+W=42
 nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -108,7 +108,7 @@ C {lab_pin.sym} 920 -630 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -600 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 -570 0 1 {name=l19 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 920 -600 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {26 uA, with the keeper a twentieth of\nthe load: lifts X when the outputs start\nat VDD, against the 15 uA the loads keep then} 880 -550 0 0 0.2 0.2 {}
+T {24 uA: lifts X when the outputs start at\nVDD, against the 15 uA the loads keep then.\nWith the keeper it holds the outputs within\n3 mV of VCM, which power-up settling needs} 880 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -400 0 0 {name=MKEEPP
 L=4
 W=1
