@@ -83,7 +83,11 @@ def run_crossing(config, corner, benches, pins, out):
     (out.parent / f"{corner['name']}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         print(result.stdout + result.stderr)
-        raise SystemExit(f"error: signoff sim failed at {corner['name']}")
+
+        # Keep a crossing whose rows were all measured, so a missed row reaches the table
+        if not (out / "spec" / "values.csv").is_file() or "not measured" in result.stdout:
+            raise SystemExit(f"error: signoff sim failed at {corner['name']}")
+        print(f"a row missed at {corner['name']}, kept for the table", flush=True)
     return result.stdout
 
 
