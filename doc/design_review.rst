@@ -358,11 +358,12 @@ the followers' degenerated sinks and the project's noise budget:
        ss_cold, noise at ss_cold, four conversion runs) reached their operating point only after gmin
        and source stepping failed, and so did the model bench's decks at ss_cold.
      - medium
-     - A 1/4 low-Vt keeper from VBP beside each lift, with the lifts at 46/1 so the sum stays. Below
-       about 1.1 V at ss_cold every regular PMOS source is off, and the first stage had a branch with
-       its outputs at VDD that ends below the supply, which gmin and source stepping followed and
-       lost. The keeper holds X up on the way, so that branch never forms. The model's switch deck,
-       at its tolerance of 1e-6, runs with a junction gmin of 1e-9 S (design note "Operating point
-       found only by the transient fallback at -40 C").
-     - Every run of CI rendered with a lone ``op`` in place of each transient: 26 of 77 fell back
-       before, none after; ``startup`` both runs at every corner at -40 and 85 C, none stuck
+     - A 1/4 low-Vt keeper from VBP beside each lift, with the lifts at 42/1 to centre the outputs
+       on VCM. Below about 1.1 V at ss_cold every regular PMOS source is off, and the first stage had
+       a branch with its outputs at VDD that ends below the supply, which gmin and source stepping
+       followed and lost. The keeper holds X up on the way, so that branch never forms. The model's
+       switch deck, at its tolerance of 1e-6, runs with a junction gmin of 1e-9 S (design note
+       "Operating point found only by the transient fallback at -40 C").
+     - Every run of CI rendered with a lone ``op`` in place of each transient, 26 of 77 falling back
+       before and none after. ``startup`` both runs at every corner at -40 and 85 C, none stuck, 6.35 us
+       at worst

@@ -42,7 +42,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of com
 
 The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure. With the core extracted the typical rejection reads 70.6 dB. On the schematic it reads 94.1 dB, 8.0 dB below its own floor, so there it is no more than a lower bound and the project's floor row would miss (the datasheet's run of the schematics, which is not a sign-off). The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It meets the project's budget of 24 dB at tt and 25 dB at every corner, and it missed its stretch limit after three recorded attempts and eight more (design note "Amplifier noise at 4 MHz"), so it stands in `signoff/pending` with the kept design's figures and its best recorded attempt.
 
-The amplifier's first stage was rebuilt for noise, each follower's sink was degenerated and VCM was decoupled, which moved the rows against the CI run at commit 16b4da9 as follows. Better: the noise estimate (31.3 to 24.2 dB at its worst corner), image rejection with mismatch (46.5 to 52.5 dB), bandwidth (11.3 to 12.1 MHz), phase margin (61.9 to 68.2 degrees) and output offset (29.4 to 16.5 mV). Within 0.5 dB: supply rejection (48.2 to 47.8 dB), conversion gain at its worst corner (12.8 to 12.5 dB, and 12.7 to 12.4 dB and 11.8 to 11.6 dB at the band ends) and the model's agreement (+0.33 to +0.71 dB). Traded: the supply current rose from 10.7 to 12.7 mA, within the budget of 14 mA, for the pair's current, and the power-up settling rose from 0.92 to 7.01 us against its 10 us limit. The 40 pF on VCM, which keeps supply noise at 1 to 10 MHz off the common-mode nodes (31.5 dB below VDD at 1 MHz against 13.3 dB), makes VCM settle with a time constant near 1.5 us, and the startup bench now times every output against VCM's final value rather than against VCM as it moves, which had hidden that (design note "RF-side noise"). In that CI run several decks at -40 C, and at ss_cold, reached their operating point only through ngspice's transient fallback. A low-Vt keeper beside each lift, with the lifts trimmed to keep the sum, and a junction gmin in the model's switch deck have since removed it from every run of CI (design note "Operating point found only by the transient fallback at -40 C").
+The amplifier's first stage was rebuilt for noise, each follower's sink was degenerated and VCM was decoupled, which moved the rows against the CI run at commit 16b4da9 as follows. Better: the noise estimate (31.3 to 24.2 dB at its worst corner), image rejection with mismatch (46.5 to 52.5 dB), bandwidth (11.3 to 12.1 MHz), phase margin (61.9 to 68.2 degrees) and output offset (29.4 to 16.5 mV). Within 0.5 dB: supply rejection (48.2 to 47.8 dB), conversion gain at its worst corner (12.8 to 12.5 dB, and 12.7 to 12.4 dB and 11.8 to 11.6 dB at the band ends) and the model's agreement (+0.33 to +0.71 dB). Traded: the supply current rose from 10.7 to 12.7 mA, within the budget of 14 mA, for the pair's current, and the power-up settling rose from 0.92 to 7.01 us against its 10 us limit. The 40 pF on VCM, which keeps supply noise at 1 to 10 MHz off the common-mode nodes (31.5 dB below VDD at 1 MHz against 13.3 dB), makes VCM settle with a time constant near 1.5 us, and the startup bench now times every output against VCM's final value rather than against VCM as it moves, which had hidden that (design note "RF-side noise"). In that CI run several decks at -40 C, and at ss_cold, reached their operating point only through ngspice's transient fallback. A low-Vt keeper beside each lift, with the lifts trimmed to 42/1, and a junction gmin in the model's switch deck have since removed it from every run of CI (design note "Operating point found only by the transient fallback at -40 C").
 
 ### Model
 
@@ -177,7 +177,7 @@ The leaf cells are xschem schematics in `schematic/`, each with the reason for e
 | sf_buffer | nfet_01v8_lvt follower 36/0.15 at 1 mA, 200/0.5 sink on VBN over 150 ohm, 5 pF output coupling |
 | mixer_core | 16 nfet_01v8 switches 20/0.15 at VCM; drawn by `layout/mixer_core.tcl` as a common-centroid row with dummies at both ends |
 | lo_driver | Two inverters, a wide first-stage pull-up and a wide last-stage pull-down, so adjacent phases never overlap at the switch threshold |
-| ota | pfet_01v8_lvt input pair 2800/1 on a 1.26 mA tail, NMOS loads 200/1 over 600 ohm on CMC with no folding current, 46/1 PMOS lifts from VBP with a 1/4 low-Vt keeper beside each, together a twentieth of the load current, common-source PMOS-loaded output stage, 2.9 pF Miller capacitors with 680 ohm nulling resistors |
+| ota | pfet_01v8_lvt input pair 2800/1 on a 1.26 mA tail, NMOS loads 200/1 over 600 ohm on CMC with no folding current, 42/1 PMOS lifts from VBP with a 1/4 low-Vt keeper beside each, common-source PMOS-loaded output stage, 2.9 pF Miller capacitors with 680 ohm nulling resistors |
 | cmfb | 2 x 50 kohm sense with 0.3 pF across each, degenerated lvt error pair that drives a quarter-load replica whose gate is CMC, so it can move the whole load current |
 | tia_fb | 2 kohm and 4.0 pF feedback on each side, 20 pF shunt on each input |
 | bias | Mirrors from IREF, VB from a copy of the follower, VBN from a degenerated 1:50 copy of the follower sink, VCM from a divider at VDD / 4 decoupled by 40 pF |

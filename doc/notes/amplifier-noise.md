@@ -11,7 +11,7 @@ The OTA's first stage is a low-Vt PMOS pair on NMOS loads with no folding curren
 | MTAIL | 2200/1 | 1.26 mA | L 1 halves the output conductance that feeds the common-mode loop |
 | MINP, MINN (low Vt, body on VDD) | 2800/1 | 0.63 mA each | gm 9.6 mS; the body lifts the tail so the drains keep 0.17 V at ff hot |
 | MLOADP, MLOADN on CMC | 200/1 over 600 ohm | 0.66 mA each | the resistor sets the load noise; a larger gate slows the CMC pole |
-| MLIFTP, MLIFTN on VBP | 46/1 | 26 uA each | lift X when the outputs start at VDD |
+| MLIFTP, MLIFTN on VBP | 42/1 | 24 uA each | lift X when the outputs start at VDD, and with the keepers hold the outputs on VCM |
 | MKEEPP, MKEEPN (low Vt) on VBP | 1/4 | 2.5 uA each | hold X up while the supply rises, so the operating point is found without the transient fallback (design note "Operating point found only by the transient fallback at -40 C") |
 | CCP, CCN and RZP, RZN | 2.9 pF, 680 ohm | | Miller capacitors scaled with the pair's gm |
 

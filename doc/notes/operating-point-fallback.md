@@ -6,7 +6,7 @@ With the new amplifier first stage and the degenerated follower sinks together, 
 
 Every deck and point that CI runs was rendered by signoff from a copy of the configuration whose irr, psrr, conversion and current decks hold a lone `op` in place of their transients, with the stability, startup, noise and lo_drive decks as they are, and the model bench replaced by a script that renders its block decks as they are and its transients (the LO drivers, the two eMIX runs and the whole-circuit irr deck) as a lone `op`. That is 77 runs: irr 31, psrr 15, conversion 12, stability 6, startup 6, noise 3, lo_drive 3, current 1, and the model bench's 9 (samples 1 and 2 at every corner and the `erf_abs` run at every corner). A run counts once however many of its analyses fell back.
 
-| Bench | Runs | Fallback before | After the keepers | After the switch-deck gmin |
+| Bench | Runs | Fallback before | Keepers with 46/1 lifts, old switch deck | Kept design (42/1 lifts, switch deck with gmin) |
 |---|---|---|---|---|
 | irr | 31 | 9 (ss_cold samples 1 to 8 and 10) | 0 | 0 |
 | psrr | 15 | 5 (ss_cold, every sample) | 0 | 0 |
@@ -35,20 +35,21 @@ Each attempt was checked on copies of twelve rendered decks that fell back (nois
 | 4 | Lifts 30/1 and 20/1 (about 17 and 12 uA) | 1 and 0 of 12 | at VDD, or I at 1.46 V and Q at VDD | not run |
 | 5 | Low-Vt lifts 5/1 in place of the lifts | 0 of 12 | 70 to 100 mV below VCM (56 uA a lift at tt) | not run |
 | 6 | A low-Vt keeper beside each lift: 1/4, 1/2 and 2/2 | 0 of 12 each | 5 to 6, 11 to 14 and 24 to 28 mV lower than before | 1/4 with 50/1 lifts: settles at every corner, power-up 7.83 us at ss_cold, 85 C |
-| 7 | Keeper 1/4 with the lifts at 46/1 (kept) | 0 of 12, and 4 of the 77 runs (the switch deck) | within 7 mV of VCM | settles at every corner, see below |
+| 7 | Keeper 1/4 with the lifts at 46/1 | 0 of 12, and 4 of the 77 runs (the switch deck) | 1.0 to 6.7 mV below VCM | settles at every corner, 6.95 us at worst, but 10.4 us at the crossing ff, 1.98 V, 85 C with high RC (9.26 us before) |
+| 8 | Keeper 1/4 with the lifts at 42/1 (kept) | 0 of 12, and none of the 77 runs with the switch deck's gmin | -1.6 to +2.9 mV from VCM | settles at every corner, 6.35 us at worst, 8.62 us at that crossing |
 
-The keeper conducts before the regular devices as the supply rises, so X rises and the second stage holds the outputs low on the way up, and the branch at VDD never forms. The same sweep with the keepers converges at every step: X follows VDD from 0.3 V, the outputs stay at 0 V up to 0.84 V, and from there they rise smoothly to VCM. With the 50/1 lifts the keeper's 2 to 5 uA lowered the output common mode by 5 to 7 mV, and the outputs, which follow VCM up, reached 20 mV of its final value later (power-up 7.01 to 7.83 us at ss_cold, 85 C). Taking the lifts to 46/1 gives back the keeper's current, so the loads carry what they did.
+The keeper conducts before the regular devices as the supply rises, so X rises and the second stage holds the outputs low on the way up, and the branch at VDD never forms. The same sweep with the keepers converges at every step: X follows VDD from 0.3 V, the outputs stay at 0 V up to 0.84 V, and from there they rise smoothly to VCM. With the 50/1 lifts the keeper's 2 to 5 uA lowered the output common mode by 5 to 7 mV, and the outputs, which follow VCM up, reached 20 mV of its final value later (power-up 7.01 to 7.83 us at ss_cold, 85 C). Taking the lifts to 46/1 gave back the keeper's current, but the outputs still sat up to 6.7 mV below VCM, and at the crossed corner with the slowest VCM (ff, 1.98 V, 85 C, high RC, about 1.9 us of time constant) the power-up grew from 9.26 to 10.4 us. There the outputs sit far enough below VCM that each millivolt of common mode moves the moment they come within 20 mV of VCM's final value by a few tenths of a microsecond. At 42/1 the lifts centre the outputs on VCM at every corner, and that crossing settles in 8.62 us (7.69 us with 38/1).
 
-| Point | Lift | Keeper | Outputs less VCM, before | After |
-|---|---|---|---|---|
-| tt, -40 C | 27.9 uA | 3.9 uA | +1.9 mV | -1.1 mV |
-| tt, 85 C | 25.6 uA | 2.5 uA | -1.7 mV | -2.6 mV |
-| ss_cold, -40 C | 28.9 uA | 3.1 uA | -2.3 mV | -3.8 mV |
-| ss_cold, 85 C | 26.7 uA | 2.0 uA | -7.1 mV | -6.7 mV |
-| ff_hot, -40 C | 26.8 uA | 4.7 uA | +3.2 mV | -1.0 mV |
-| ff_hot, 85 C | 24.4 uA | 3.0 uA | -0.1 mV | -2.0 mV |
+| Point | Lift, 42/1 | Keeper | Outputs less VCM, before | 46/1 and keeper | 42/1 and keeper |
+|---|---|---|---|---|---|
+| tt, -40 C | 25.7 uA | 3.9 uA | +1.9 mV | -1.1 mV | +2.9 mV |
+| tt, 85 C | 23.5 uA | 2.5 uA | -1.7 mV | -2.6 mV | +1.8 mV |
+| ss_cold, -40 C | 26.6 uA | 3.1 uA | -2.3 mV | -3.8 mV | +0.9 mV |
+| ss_cold, 85 C | 24.5 uA | 2.0 uA | -7.1 mV | -6.7 mV | -1.6 mV |
+| ff_hot, -40 C | 24.7 uA | 4.7 uA | +3.2 mV | -1.0 mV | +2.3 mV |
+| ff_hot, 85 C | 22.5 uA | 3.0 uA | -0.1 mV | -2.0 mV | +1.6 mV |
 
-The lifts' 24 to 29 uA at the operating point, with the keepers' current beside them, still stand against the 14 to 16 uA that the loads keep with the outputs at VDD (4 x MPB), and the startup bench's second run settles at every corner.
+The lifts' 22.5 to 26.6 uA at the operating point, with the keepers' current beside them, still stand against the 13.6 to 15.7 uA that the loads keep with the outputs at VDD (4 x MPB, 42 against 24 um of the same device), and the startup bench's second run settles within 0.7 us at every corner.
 
 ## The switch deck of the model
 
@@ -58,18 +59,18 @@ A junction gmin of 1e-9 S (`.option gmin=1e-9`, the default is 1e-12) converges 
 
 ## Results with the fix
 
-The 77 runs above find every operating point by Newton, gmin or source stepping, and every one that prints the outputs has them within 25 mV of VDD / 4. The startup bench, both runs, at every corner at -40 and 85 C:
+The 77 runs above find every operating point by Newton, gmin or source stepping, and every one that prints the outputs has them within 20 mV of VDD / 4. The startup bench, both runs, at every corner at -40 and 85 C:
 
 | Corner | Ramp, before | Ramp, after | From VDD, before | From VDD, after | Stuck |
 |---|---|---|---|---|---|
-| tt, -40 C | 4.81 us | 5.02 us | 0.34 us | 0.34 us | none |
-| tt, 85 C | 5.36 us | 5.44 us | 0.52 us | 0.53 us | none |
-| ss_cold, -40 C | 6.07 us | 6.22 us | 0.65 us | 0.65 us | none |
-| ss_cold, 85 C | 7.01 us | 6.95 us | 0.56 us | 0.56 us | none |
-| ff_hot, -40 C | 3.85 us | 4.06 us | 0.34 us | 0.34 us | none |
-| ff_hot, 85 C | 4.24 us | 4.36 us | 0.51 us | 0.51 us | none |
+| tt, -40 C | 4.81 us | 4.75 us | 0.34 us | 0.34 us | none |
+| tt, 85 C | 5.36 us | 5.10 us | 0.52 us | 0.51 us | none |
+| ss_cold, -40 C | 6.07 us | 5.78 us | 0.65 us | 0.69 us | none |
+| ss_cold, 85 C | 7.01 us | 6.35 us | 0.56 us | 0.55 us | none |
+| ff_hot, -40 C | 3.85 us | 3.89 us | 0.34 us | 0.34 us | none |
+| ff_hot, 85 C | 4.24 us | 4.14 us | 0.51 us | 0.50 us | none |
 
-VCM's own settling (4.0 to 6.2 us) did not move. The ramp times that rose did so by the keepers' small shift of the common mode, which the outputs carry while they follow VCM up.
+VCM's own settling (4.0 to 6.2 us) did not move. The ramp times follow the outputs' common mode against VCM, which the outputs carry while they follow VCM up, so the power-up now settles 0.66 us earlier at its worst (ss_cold, 85 C).
 
 The benches that the keepers can move, before (the lifts alone) and after, against the README's results. Before, the runs at -40 C and at ss_cold reached their operating point through the fallback. The stability, startup and noise figures are from the real decks in the two 77-run checks. irr at tt and conversion at ss_cold, -40 C before are hand runs of the rendered decks with the old netlist, and after are signoff runs. The supply current before is the README's.
 
