@@ -72,21 +72,21 @@ The 77 runs above find every operating point by Newton, gmin or source stepping,
 
 VCM's own settling (4.0 to 6.2 us) did not move. The ramp times follow the outputs' common mode against VCM, which the outputs carry while they follow VCM up, so the power-up now settles 0.66 us earlier at its worst (ss_cold, 85 C).
 
-The benches that the keepers can move, before (the lifts alone) and after, against the README's results. Before, the runs at -40 C and at ss_cold reached their operating point through the fallback. The stability, startup and noise figures are from the real decks in the two 77-run checks. irr at tt and conversion at ss_cold, -40 C before are hand runs of the rendered decks with the old netlist, and after are signoff runs. The supply current before is the README's.
+The benches that the keepers can move, before (the lifts alone) and after (the kept design), against the README's results. Before, the runs at -40 C and at ss_cold reached their operating point through the fallback. The stability, startup and noise figures are from the real decks in the 77-run checks. irr at tt and conversion at ss_cold, -40 C before are hand runs of the rendered decks with the old netlist, and after are signoff runs, the conversion run with the bench's truncation tolerance of 14 (design note "Cheaper whole-circuit transients"). The supply current before is the README's.
 
 | Bench | Point | Before | After | README (worst) |
 |---|---|---|---|---|
-| stability, pm_deg | tt, -40 / 85 C | 86.77 / 76.17 deg | 86.79 / 76.16 deg | |
-| stability, pm_deg | ss_cold, -40 / 85 C | 92.84 / 81.20 deg | 92.85 / 81.22 deg | |
-| stability, pm_deg | ff_hot, -40 / 85 C | 78.30 / 68.20 deg | 78.32 / 68.18 deg | 68.2 deg, ff_hot, 85 C |
-| stability, tail_margin_mv | ss_cold, -40 C | 275.3 mV | 275.7 mV | |
+| stability, pm_deg | tt, -40 / 85 C | 86.77 / 76.17 deg | 86.78 / 76.24 deg | |
+| stability, pm_deg | ss_cold, -40 / 85 C | 92.84 / 81.20 deg | 92.82 / 81.40 deg | |
+| stability, pm_deg | ff_hot, -40 / 85 C | 78.30 / 68.20 deg | 78.30 / 68.22 deg | 68.2 deg, ff_hot, 85 C |
+| stability, tail_margin_mv | ss_cold, -40 C | 275.3 mV | 271.9 mV | |
 | noise, nf_dsb_db | tt / ss_cold / ff_hot | 22.93 / 21.69 / 24.25 dB | 22.93 / 21.69 / 24.24 dB | 22.9 dB at tt, 24.2 dB at ff_hot |
-| noise, amp_input_nv | tt / ss_cold / ff_hot | 1.961 / 1.269 / 2.804 nV/rtHz | 1.959 / 1.268 / 2.802 nV/rtHz | |
-| conversion | ss_cold, -40 C | 14.599 dB, 13.154 MHz | 14.607 dB, 13.150 MHz | 12.5 dB (ff_hot), 12.1 MHz (ss_cold, 85 C) |
-| current | tt | 12.7 mA | 12.69 mA | 12.7 mA |
-| irr, no mismatch | tt | 70.57 dB, floor 99.74 dB, margin 29.16 dB, 14.220 dB, 6.06 mV | 70.59 dB, floor 99.17 dB, margin 28.57 dB, 14.227 dB, 6.07 mV | 70.6 dB, floor margin 29.2 dB |
+| noise, amp_input_nv | tt / ss_cold / ff_hot | 1.961 / 1.269 / 2.804 nV/rtHz | 1.957 / 1.267 / 2.799 nV/rtHz | |
+| conversion | ss_cold, -40 C | 14.599 dB, 13.154 MHz | 14.570 dB, 13.161 MHz | 12.5 dB (ff_hot), 12.1 MHz (ss_cold, 85 C) |
+| current | tt | 12.7 mA | 12.68 mA | 12.7 mA |
+| irr, no mismatch | tt | 70.57 dB, floor 99.74 dB, margin 29.16 dB, 14.220 dB, 6.06 mV | 70.48 dB, floor 101.55 dB, margin 31.07 dB, 14.209 dB, 6.06 mV | 70.6 dB, floor margin 29.2 dB |
 | lo_drive, gap_ps | ff_hot | 25.88 ps | 25.88 ps | 25.9 ps |
 
-Every figure holds its row's margin except the typical floor margin, which fell by 0.6 dB (from 19.2 to 18.6 dB above the project's 10 dB) because the floor of the projection moved from 99.74 to 99.17 dB while the rejection moved by 0.02 dB. The floor is the level of the empty bins beside the tone, a numerical residue that moves by this much with small changes to the circuit (design note "Cheaper whole-circuit transients").
+Every figure holds its row's margin. The typical floor moved by 1.8 dB (it read 99.17 dB with the 46/1 lifts), because it is the level of the empty bins beside the tone, a numerical residue that moves by a dB or two with small changes to the circuit (design note "Cheaper whole-circuit transients"). Over the twelve conversion points the worst gain is 12.53 dB (ff_hot, 85 C), 12.37 dB with the LO at 300 MHz and 11.56 dB at 930 MHz, and the least bandwidth 12.13 MHz (ss_cold, 85 C).
 
 The keepers add two devices to each amplifier, and ngspice draws each device's mismatch in netlist order, so every device after them (the rest of the I amplifier, the Q amplifier and the bias cell) takes another draw in every mismatch sample. The mismatch rows are therefore new samples. irr sample 2 at ff_hot, which held the least floor margin in the CI run at commit ead8413 (77.2 dB, 22.3 dB from its floor), now reads 61.0 dB, 46.6 dB from its floor, and psrr sample 5 at ss_cold, the worst in that run (47.8 dB), now reads 54.6 dB.
