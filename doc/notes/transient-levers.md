@@ -128,7 +128,7 @@ The datasheet's run of the benches on the schematics of the drawn cells, at comm
 
 ## Truncation tolerance
 
-ngspice's truncation tolerance (`trtol`, 7 by default) scales the local truncation error that sets each time step. A value of 14 was measured on the tree with the first-stage keepers (design note "Operating point found only by the transient fallback at -40 C"), as a separate `.option trtol=14` line above the `.tran` line of a copy of each rendered deck. The decks were rendered by signoff at each point and run by hand as under "Method", and read by the bench's own extractor. CPU is the user and system time from `/usr/bin/time -v`, beside other work on the machine's eight cores, so it scatters by 10 to 20% from run to run. The points are the lines of the wrdata record.
+ngspice's truncation tolerance (`trtol`, 7 by default) scales the local truncation error that sets each time step. A value of 14 was measured on the tree with the first-stage keepers and the lifts at 46/1, before the lifts became 42/1 (design note "Operating point found only by the transient fallback at -40 C"), as a separate `.option trtol=14` line above the `.tran` line of a copy of each rendered deck. The decks were rendered by signoff at each point and run by hand as under "Method", and read by the bench's own extractor. CPU is the user and system time from `/usr/bin/time -v`, beside other work on the machine's eight cores, so it scatters by 10 to 20% from run to run. The points are the lines of the wrdata record.
 
 The worst ss_cold sample is that of the last CI run: irr sample 6 (the lowest rejection at ss_cold) and psrr sample 5. The keepers add two devices to each amplifier, and ngspice draws a device's mismatch in netlist order, so every device after them (the rest of the I amplifier, the Q amplifier and the bias cell) now takes another draw. Sample 6 of irr at ss_cold is therefore not the same draw as in that CI run, and neither are the other samples below. The irr sample 2 at ff_hot was added because it held the least floor margin in that CI run, for both the irr floor row and the model bench's floor row. Conversion has no samples, and its ss_cold point is 85 C, where the bandwidth is lowest.
 
@@ -155,4 +155,4 @@ A truncation tolerance of 14 removed 6 to 11% of the time points. Only the conve
 
 The conversion bench took 12.4 CPU minutes in the CI run at commit ead8413, so 6 to 8% fewer points save about one CPU minute of the 116 there. The truncation tolerance alone does not take CI under 110 CPU minutes.
 
-With `trtol=14` on the conversion deck's `.option` line, signoff's own runs at tt, 85 C and at ss_cold, 85 C gave exactly the figures of the hand runs above. Over all twelve of its CI points the worst gain is 12.54 dB at ff_hot, 85 C (12.37 dB with the LO at 300 MHz and 11.57 dB at 930 MHz), and the least bandwidth 12.11 MHz at ss_cold, 85 C, against 12.5, 12.4, 11.6 dB and 12.1 MHz in the CI run at commit ead8413. At the seven points that also ran through signoff at trtol 7 (tt at -40 and 85 C, tt and ss_cold with the LO at 300 and 930 MHz, ss_cold at -40 C) the gain moved by 0.016 dB at most and the bandwidth by 0.007 MHz.
+With `trtol=14` on the conversion deck's `.option` line, signoff's own runs at tt, 85 C and at ss_cold, 85 C gave exactly the figures of the hand runs above. Over all twelve of its CI points the worst gain is 12.54 dB at ff_hot, 85 C (12.37 dB with the LO at 300 MHz and 11.57 dB at 930 MHz), and the least bandwidth 12.11 MHz at ss_cold, 85 C, against 12.5, 12.4, 11.6 dB and 12.1 MHz in the CI run at commit ead8413. With the lifts at 42/1 the twelve points gave 12.53, 12.37 and 11.56 dB and 12.13 MHz. At the seven points that also ran through signoff at trtol 7 with the 46/1 lifts (tt at -40 and 85 C, tt and ss_cold with the LO at 300 and 930 MHz, ss_cold at -40 C) the gain moved by 0.016 dB at most and the bandwidth by 0.007 MHz.
