@@ -43,3 +43,41 @@ cp p 0 1p
 cn n 0 1p
 r p n 20k
 .ends
+
+* 50 ohm antenna into the LNA pad
+* The pad's 100 fF and the ESD diode pair give 230 to 250 fF at RFIN over the corners, so
+* match and noise include them. RFIN sits at 0 V, the diode to VDD reverse-biased by VDD and
+* the one to VSS at zero bias.
+.subckt rf_antenna src rfin vdd vss
+rsrc src rfin 50
+cpad rfin vss 100f
+xesdn vss rfin sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=30
+xesdp rfin vdd sky130_fd_pr__diode_pd2nw_05v5 area=150 perim=50
+.ends
+
+* Follower gate as in sf_buffer, with its coupling MIM and one closed mixer switch into VCM
+.subckt follower_gate gate vdd cm
+xm1 vdd gate source 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=36 nf=6
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+isink source 0 1m
+xcac out source sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=4 m=4
+xsw out vdd cm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+
+* The down-converter's RF input as the LNA's load: the polyphase filter with its 10 pF
+* coupling capacitors and a follower gate on each output. The bias cell sets VB and VCM at
+* the corner from a 10 uA reference of its own, and the whole load has its own supply.
+.subckt downconverter_input rfp rfn vdd vss
+iref vdd iref 10u
+xbias vdd vss iref vb vcm vbn vbp vbpc vbnc bias
+xppf rfp rfn r0 r90 r180 r270 vb vss ppf
+xg0 r0 vdd vcm follower_gate
+xg90 r90 vdd vcm follower_gate
+xg180 r180 vdd vcm follower_gate
+xg270 r270 vdd vcm follower_gate
+.ends
