@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := ppf sf_buffer mixer_core lo_driver ota cmfb tia_fb bias
+CELLS := ppf sf_buffer mixer_core lo_driver ota cmfb tia_fb bias lna
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
