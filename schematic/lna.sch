@@ -40,8 +40,8 @@ mult=1}
 C {lab_pin.sym} 540 -280 0 0 {name=l5 sig_type=std_logic lab=X}
 C {lab_pin.sym} 540 -220 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -250 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {321 ohm holds X at 0.42 V with 1.25 mA.
-It adds 50/321 to F and 3.1 mS to the
+T {334 ohm holds X at 0.41 V with 1.23 mA.
+It adds 50/334 to F and 3.0 mS to the
 match. More would lift VC1 past what its
 feed can reach at ss, 1.62 V} 520 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 -250 0 0 {name=M1
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1080 -280 0 1 {name=l8 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 1040 -250 0 0 {name=l9 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 1080 -220 0 1 {name=l10 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1080 -250 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {1.25 mA, 20.6 mS with its body term: with
+T {1.23 mA, 20.4 mS with its body term: with
 RB it matches 50 ohm in low gain, and the
 cascode takes it to about 18 mS in high gain.
 5 um fingers near the density of M2, so the
@@ -136,7 +136,7 @@ C {lab_pin.sym} -520 200 0 0 {name=l23 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} -480 230 0 1 {name=l24 sig_type=std_logic lab=XR}
 C {lab_pin.sym} -480 200 0 1 {name=l25 sig_type=std_logic lab=VSS}
 T {One finger of M1 over 24 times RB,
-so 57 uA here puts 1.25 mA in M1} -520 250 0 0 0.2 0.2 {}
+so 57 uA here puts 1.23 mA in M1} -520 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 20 200 0 0 {name=RBR
 W=5.73
 L=134.95
@@ -194,8 +194,8 @@ mult=1}
 C {lab_pin.sym} 1580 170 0 0 {name=l37 sig_type=std_logic lab=C1R}
 C {lab_pin.sym} 1580 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {11.3 kohm: C1 near 0.65 V, 0.22 V across
-M1 at tt; it scales with RB over the corners} 1560 250 0 0 0.2 0.2 {}
+T {C1 near 0.64 V, 0.22 V across M1
+at tt; it scales with RB over the corners} 1560 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MC6
 W=10
 L=4
@@ -258,7 +258,7 @@ C {lab_pin.sym} 1080 620 0 1 {name=l51 sig_type=std_logic lab=C}
 C {lab_pin.sym} 1040 650 0 0 {name=l52 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1080 680 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 650 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {5.6 mA, 84 mS: 4.1 times the common gate.
+T {5.55 mA, 83 mS: 4.1 times the common gate.
 Its channel noise is the largest share of F
 (gamma near 1.6 in this model), so it takes
 the current the budget leaves. 0.9 pF at X} 1040 700 0 0 0.2 0.2 {}
@@ -421,8 +421,8 @@ C {lab_pin.sym} -500 1520 0 0 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -500 1580 0 0 {name=l87 sig_type=std_logic lab=DP}
 C {lab_pin.sym} -520 1550 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {1.5 kohm as 8 units of 12 kohm. DP reads
-1.18 kohm with 282 fF at 434 MHz, a pole
-near 480 MHz} -520 1600 0 0 0.2 0.2 {}
+1.2 kohm with 283 fF at 434 MHz, a pole
+near 470 MHz} -520 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 20 1550 0 0 {name=RL2
 W=0.69
 L=24.42
@@ -464,7 +464,7 @@ C {lab_pin.sym} 1080 1580 0 1 {name=l95 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1040 1550 0 0 {name=l96 sig_type=std_logic lab=VPG1}
 C {lab_pin.sym} 1080 1520 0 1 {name=l97 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 1080 1550 0 1 {name=l98 sig_type=std_logic lab=VDD}
-T {Carries 0.77 mA that RL1 cannot at 1.07 V.
+T {Carries 0.75 mA that RL1 cannot at 1.07 V.
 Low Vt, so VPG1 stays within the error
 amplifier's swing at ss, 1.62 V, -40 C,
 where it keeps 0.22 V above Vdsat} 1040 1600 0 0 0.2 0.2 {}

@@ -1,0 +1,32 @@
+# LNA design
+
+The LNA is a noise-cancelling balun. A cascoded common-gate stage matches the 50 ohm antenna and drives DP, and a cascoded common-source stage, AC-coupled from the same input node X, drives DN in antiphase. Each drain has a load resistor to VDD and a PMOS source beside it, held by its own common-mode loop at VREF = 0.6 VDD, and a deep n-well source follower with its body on its source drives OUTP or OUTN. In low gain a resistor, a MIM capacitor and an NMOS switch to VSS in series shunt each drain. The sizes and the reason for each stand beside the devices in `schematic/lna.sch`. This note covers the choices that span several devices.
+
+## Ratios
+
+The common-source stage runs at 5.55 mA and 83 mS, 4.1 times the common gate's 20.4 mS, rather than the three times of the first plan, because its noise sets most of the noise figure (design note "LNA noise figure above its rows"). The load ratio follows the balance, not the gm ratio: the common-source load is 23 units of 12 kohm in parallel (522 ohm) against 8 units (1.5 kohm), a ratio of 2.9, because the coupling capacitor passes 96% of X to the common-source gate, the body term adds to the common-gate gm, and the two cascodes lose differently. The low-gain shunts have their own ratio, 30 units against 8, because in low gain they swamp the parts of each load that do not scale.
+
+## Drain level
+
+VREF is a divider of VDD, so the drains sit at 0.97 V at 1.62 V, 1.07 V at 1.8 V and 1.18 V at 1.98 V. At the low supply this keeps each follower's sink 0.16 V above its Vdsat, with the follower's source at 0.26 V, and leaves 0.65 V for the PMOS source. The load resistors then carry a current that changes less over the corners than with a fixed level, so the sources keep conducting at ff_hot. Each drain has its own loop, so the drains do not part when the two stage currents drift apart.
+
+## Low gain
+
+The series MIM holds each drain's DC in both modes: the drains move by less than 0.1 mV between modes. Its size is a trade between area and the step's flatness over the band. With 7.4 pF, 80 ohm and the switch's 21 ohm the shunt's corner sits near 210 MHz, which gives 17.5 to 18.0 dB at 433.92 MHz over the corners. The common-source side copies the common-gate side's time constant, so the balance holds in low gain.
+
+## Budgets at tt
+
+| Block | Current |
+|---|---|
+| Common gate | 1.23 mA |
+| Common source | 5.55 mA |
+| Followers | 2 x 1.0 mA |
+| Bias, loops and reference | 0.28 mA |
+| Total, from the supply | 9.07 mA |
+
+| Stage, 433.92 MHz, tt | Gain |
+|---|---|
+| X over half the source voltage | -0.4 dB |
+| Drains, differential, over X | 30.1 dB |
+| Followers into the down-converter's input | -2.8 dB |
+| Total, OUTP - OUTN over half the source voltage | 26.9 dB |
