@@ -26,6 +26,8 @@ rtemp tcelsius 0 1meg
 op
 let tc = v(tcelsius)
 set tc = "$&tc"
+let high = v(hg) gt 0.5 * v(vdd)
+set high = "$&high"
 ac lin 127 300e6 930e6
 
 * Match at RFIN against 50 ohm, worst of the band
@@ -69,6 +71,11 @@ end
 
 let phase_300_deg = phe[0]
 let phase_930_deg = phe[length(phe) - 1]
-print s11_db gain_300_db gain_930_db gain_need_db receiver_margin_db bal_db bal_phase_deg phase_300_deg phase_930_deg
+print s11_db gain_300_db gain_930_db bal_db bal_phase_deg phase_300_deg phase_930_deg
+
+* Report the receiver's need beside the gain in high gain only
+if $high = 1
+  print gain_need_db receiver_margin_db
+end
 .endc
 .end

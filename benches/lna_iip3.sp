@@ -4,8 +4,9 @@ LNA two-tone intercept in both gain modes
 
 * Tones of pin dBm available power each at 430 and 440 MHz; the products fall at 420 and 450 MHz.
 * Low gain runs at -27 dBm, high gain at -40 dBm, each below its compression. The 450 MHz
-* product is the larger by about 15 dB; the 420 MHz one sits near the numerical floor of the
-* projection, about -90 dBV, so the level is kept where the larger product clears it by 18 dB.
+* product is the larger by about 16 dB and sets the intercept. The 420 MHz one moves by under
+* 3 dB from -30 to -24 dBm, near the projection's floor, so the low-gain level is kept where
+* the larger product clears that floor by about 18 dB.
 .param hg=0 pin=-27
 .param amp={sqrt(8*50*1e-3*10**(pin/10))}
 
@@ -24,7 +25,7 @@ vload load_vdd 0 {vdd}
 xload outp outn load_vdd 0 downconverter_input
 
 * 50 ns of settling, then one 100 ns window, a whole number of periods of every tone
-.tran 10p 150n 50n 10p
+.tran 20p 150n 50n 20p
 
 .control
 save outp outn @m.xdut.xmf1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmf2.msky130_fd_pr__nfet_01v8_lvt[id]
