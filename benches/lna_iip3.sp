@@ -4,7 +4,7 @@ LNA two-tone intercept in both gain modes
 
 * Tones of pin dBm available power each at 430 and 440 MHz; the products fall at 420 and 450 MHz.
 * Low gain runs at -27 dBm, high gain at -40 dBm, each below its compression. The 450 MHz
-* product is the larger by about 16 dB and sets the intercept. The 420 MHz one moves by under
+* product is the larger by about 16 dB and sets the intercept. The 420 MHz one moves by about
 * 3 dB from -30 to -24 dBm, near the projection's floor, so the low-gain level is kept where
 * the larger product clears that floor by about 18 dB.
 .param hg=0 pin=-27
