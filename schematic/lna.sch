@@ -90,7 +90,7 @@ T {Cascode: without one the load came back
 through the output conductance of M1 and the
 input fell to about 14 mS in high gain. Deep
 n-well, body on source, or VC1 would sit past
-its feed at ss, 1.62 V. L 0.3, gm/gds near 40} 1560 -200 0 0 0.2 0.2 {}
+its feed at ss, 1.62 V. L 0.3, gm/gds 30 to 40} 1560 -200 0 0 0.2 0.2 {}
 C {capa.sym} 2100 -250 0 0 {name=CDW1
 m=1
 value=50f
@@ -444,7 +444,7 @@ mult=1}
 C {lab_pin.sym} 540 1520 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 1580 0 0 {name=l93 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 520 1550 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {150 ohm degenerates MP1: 0.2 dB
+T {150 ohm degenerates MP1: 0.1 to 0.2 dB
 off the noise figure at tt} 520 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1550 0 0 {name=MP1
 W=80
@@ -521,8 +521,8 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 3660 1520 0 0 {name=l110 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3660 1580 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {Centres the output phase error at
-0 deg over 300 to 930 MHz} 3640 1600 0 0 0.2 0.2 {}
+T {Centres the output phase error
+over 300 to 930 MHz} 3640 1600 0 0 0.2 0.2 {}
 T {Followers} -700 1850 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 2000 0 0 {name=MF1
 W=96
@@ -812,8 +812,8 @@ mult=1}
 C {lab_pin.sym} -500 2870 0 0 {name=l174 sig_type=std_logic lab=DP}
 C {lab_pin.sym} -500 2930 0 0 {name=l175 sig_type=std_logic lab=VS1}
 C {lab_pin.sym} -520 2900 0 0 {name=l176 sig_type=std_logic lab=VSS}
-T {50 kohm sense, 4% of the load current
-noise on DP} -520 2950 0 0 0.2 0.2 {}
+T {50 kohm sense, 3% of the
+load noise current on DP} -520 2950 0 0 0.2 0.2 {}
 C {capa.sym} 20 2900 0 0 {name=CSE1
 m=1
 value=100f
@@ -840,8 +840,9 @@ C {lab_pin.sym} 560 2870 0 1 {name=l179 sig_type=std_logic lab=VE1}
 C {lab_pin.sym} 520 2900 0 0 {name=l180 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 560 2930 0 1 {name=l181 sig_type=std_logic lab=TE1}
 C {lab_pin.sym} 560 2900 0 1 {name=l182 sig_type=std_logic lab=VSS}
-T {Low Vt, so the output reaches 0.4 V
-for the source gate at ss, 1.62 V} 520 2950 0 0 0.2 0.2 {}
+T {Low Vt, so the output reaches the
+0.46 V that the source gate needs
+at ss, 1.62 V, -40 C} 520 2950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 2900 0 0 {name=MEB1
 W=2
 L=1
@@ -956,8 +957,8 @@ mult=1}
 C {lab_pin.sym} -500 3320 0 0 {name=l207 sig_type=std_logic lab=DN}
 C {lab_pin.sym} -500 3380 0 0 {name=l208 sig_type=std_logic lab=VS2}
 C {lab_pin.sym} -520 3350 0 0 {name=l209 sig_type=std_logic lab=VSS}
-T {50 kohm sense, 4% of the load current
-noise on DP} -520 3400 0 0 0.2 0.2 {}
+T {50 kohm sense, 1% of the
+load noise current on DN} -520 3400 0 0 0.2 0.2 {}
 C {capa.sym} 20 3350 0 0 {name=CSE2
 m=1
 value=100f
@@ -984,8 +985,9 @@ C {lab_pin.sym} 560 3320 0 1 {name=l212 sig_type=std_logic lab=VE2}
 C {lab_pin.sym} 520 3350 0 0 {name=l213 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 560 3380 0 1 {name=l214 sig_type=std_logic lab=TE2}
 C {lab_pin.sym} 560 3350 0 1 {name=l215 sig_type=std_logic lab=VSS}
-T {Low Vt, so the output reaches 0.4 V
-for the source gate at ss, 1.62 V} 520 3400 0 0 0.2 0.2 {}
+T {Low Vt, so the output reaches the
+0.46 V that the source gate needs
+at ss, 1.62 V, -40 C} 520 3400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 3350 0 0 {name=MEB2
 W=2
 L=1
@@ -1227,7 +1229,7 @@ C {lab_pin.sym} 3160 3830 0 1 {name=l266 sig_type=std_logic lab=VC1}
 C {lab_pin.sym} 3120 3800 0 0 {name=l267 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 3160 3770 0 1 {name=l268 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3160 3800 0 1 {name=l269 sig_type=std_logic lab=VDD}
-T {57 uA; 0.11 V above Vdsat at
+T {57 uA; 0.12 V above Vdsat at
 ss, 1.62 V, -40 C} 3120 3850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 3800 0 0 {name=MPG2
 W=230
