@@ -283,17 +283,13 @@ C {lab_pin.sym} 1600 650 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {Cascode: without it the gate-drain capacitance
 of M2 times the drain gain would put about
 1.7 pF on X. L 0.25, gm/gds near 40} 1560 700 0 0 0.2 0.2 {}
-C {capa.sym} 2100 650 0 0 {name=CTC
-m=1
-value=600f
-footprint=1206
-device="ceramic capacitor"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=18.4 L=18.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 620 0 0 {name=l59 sig_type=std_logic lab=C}
 C {lab_pin.sym} 2100 680 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {Slows this cascode node toward the
-common-gate path: the output phase error
-spreads 3.9 deg over the band at tt,
-against 6.3 deg without it} 2080 700 0 0 0.2 0.2 {}
+T {680 fF MIM, bottom plate on VSS. Slows
+this cascode node toward the common-gate
+path, which halves the curvature of the
+output phase error over the band} 2080 700 0 0 0.2 0.2 {}
 C {capa.sym} 2620 650 0 0 {name=CWC
 m=1
 value=20f
@@ -514,15 +510,12 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 3140 1520 0 0 {name=l108 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3140 1580 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {wire} 3120 1600 0 0 0.2 0.2 {}
-C {capa.sym} 3660 1550 0 0 {name=CTN
-m=1
-value=65f
-footprint=1206
-device="ceramic capacitor"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1550 0 0 {name=CTN model=cap_mim_m3_1 W=5.34 L=5.34 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3660 1520 0 0 {name=l110 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3660 1580 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {Centres the output phase error
-over 300 to 930 MHz} 3640 1600 0 0 0.2 0.2 {}
+T {57 fF MIM, bottom plate on VSS. Centres
+the phase error between ff_hot, where the
+MIM reads 11% low, and ss_cold} 3640 1600 0 0 0.2 0.2 {}
 T {Followers} -700 1850 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 2000 0 0 {name=MF1
 W=96
