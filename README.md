@@ -196,6 +196,9 @@ The benches in `benches/` are plain ngspice decks that load each block with its 
 | lo_drive | arnquad | Four drivers into the switch core and its wiring, LO at 930 MHz, switch threshold from a replica switch at the operating point | vth_sw_v, rise_ps, ontime_pct, gap_ps, lo_cin_ff, lo_power_uw |
 | model | arnquad | Block analyses of one sample (.ac and .op with the LO held, drivers, two short eMIX transients), the model, then the irr deck on the same sample | irr_model_db, irr_transistor_db, irr_floor_db, irr_delta_db, floor_margin_db, erf_abs, product_share_pct, direct_share_pct, the complex errors |
 | linearity | arnquad | Whole circuit, LO at 433.92 MHz, one tone at LO + 4 MHz or two at LO + 4 and LO + 5 MHz, swept by `make linearity` outside CI | gain_db, out_mv, the tones and third-order products |
+| receiver_noise | arnquad | The noise bench's two .noise runs with the LNA in high gain in front, fed from 50 ohm through `rf_antenna`, LO at 433.92 and 915 MHz, referred to the 50 ohm source | nf_db (an estimate), nf_rf_db, nf_lna_db, lna_share_pct (the LNA's part of the excess noise), lna_gain_db, nf_915_db, nf_lna_915_db, lna_gain_915_db |
+| receiver_irr | arnquad | Whole receiver, LNA in high gain, LO at 433.92 MHz, wanted then image tone at -50 dBm from 50 ohm, 0.5 us window after 0.1 us | as irr |
+| receiver_h3 | arnquad | Whole receiver, LNA in high gain, LO at 300 MHz, the wanted tone at 304 MHz then a tone at 904 MHz, read at +4 MHz | h3_db, h3_floor_db, h3_floor_margin_db |
 | rejection | ppf | The extracted filter from the 100 ohm source, each output loaded by a follower's gate, .ac over 300 to 930 MHz | rejection_db |
 | ron | mixer_core | The extracted switch core with each phase held in turn, channel at VCM, wire resistance extracted | path_spread_pct, ron_max_ohm |
 
