@@ -48,6 +48,7 @@ class Sample:
     temp_c: float
     flo_hz: float
     whole: bool
+    mixer: bool = True
 
     @classmethod
     def from_environment(cls, environment=os.environ):
@@ -59,10 +60,11 @@ class Sample:
             temp_c = float(environment["SIGNOFF_TEMP"])
             flo_hz = float(environment.get("SIGNOFF_FLO") or 433.92e6)
             whole = float(environment.get("SIGNOFF_WHOLE") or 1) != 0
+            mixer = float(environment.get("SIGNOFF_MIXER") or 1) != 0
         except ValueError as error:
             raise BlockError(f"a SIGNOFF_ setting is not a number: {error}") from None
         return cls(Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]),
-                   environment["SIGNOFF_CORNER"], environment.get("SIGNOFF_SEED", ""), temp_c, flo_hz, whole)
+                   environment["SIGNOFF_CORNER"], environment.get("SIGNOFF_SEED", ""), temp_c, flo_hz, whole, mixer)
 
 
 @dataclass

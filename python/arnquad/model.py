@@ -229,6 +229,23 @@ def print_error(name, value, about):
     print(f"{name}_im = {value.imag:.6e}")
 
 
+def rf_only(sample, runs, held):
+    """eRF alone, from the held .ac, for a row that needs no transient of the drivers or the mixer."""
+    if sample.whole:
+        raise BlockError("mixer=0 leaves out the mixer analyses, so it needs whole=0 as well")
+    e_rf = rf_error(held.image_r)
+    probe = blocks.check_probes(runs)
+    print(f"same draw in every deck: {blocks.PROBE} = {probe:.10g} in {', '.join(run.name for run in runs.runs)}")
+    print_error("e_rf", e_rf, "filter outputs at the image frequency, conjugated")
+    print("the LO, mixer and amplifier analyses were left out (mixer=0), so only the RF error is printed")
+    print(f"erf_abs = {abs(e_rf):.6f}")
+    print(f"blocks_cpu_s = {runs.cpu_s:.1f}")
+    (sample.folder / "model.json").write_text(json.dumps(
+        {"corner": sample.corner, "seed": sample.seed, "flo_hz": sample.flo_hz, "e_rf": [e_rf.real, e_rf.imag],
+         "erf_abs": abs(e_rf), "blocks_cpu_s": runs.cpu_s}, indent=1))
+    return 0
+
+
 def bench():
     sample = blocks.Sample.from_environment()
     runs = blocks.Blocks()
@@ -236,6 +253,8 @@ def bench():
 
     # Run the block analyses
     held = blocks.held(sample, runs)
+    if not sample.mixer:
+        return rf_only(sample, runs, held)
     switches = blocks.switches(sample, runs)
     switch_ohms = float(np.mean([1 / value for value in switches.conductance.values()]))
     path_ohms = switch_ohms + TRANSLATION * switches.source_z.real
