@@ -73,6 +73,9 @@ let phase_300_deg = phe[0]
 let phase_930_deg = phe[length(phe) - 1]
 print s11_db gain_300_db gain_930_db bal_db bal_phase_deg phase_300_deg phase_930_deg
 
+* Leave the curves over the band for the datasheet's plot
+wrdata lna_ac_band.dat s11 gain
+
 * Report the receiver's need beside the gain in high gain only
 if $high = 1
   print gain_need_db receiver_margin_db

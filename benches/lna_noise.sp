@@ -38,5 +38,8 @@ let nf_300_db = nf[0]
 let nf_434_db = nf[13] + 0.392 * (nf[14] - nf[13])
 let nf_930_db = nf[length(nf) - 1]
 print nf_db nf_300_db nf_434_db nf_930_db
+
+* Leave the curve over the band for the datasheet's plot
+wrdata lna_noise_band.dat nf
 .endc
 .end

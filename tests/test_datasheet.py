@@ -213,3 +213,20 @@ def test_linearity_figure_that_is_not_a_number_fails(tmp_path):
     (tmp_path / "results.csv").write_text((CASES / "linearity" / "results.csv").read_text().replace("-5.190", "nan?"))
     with pytest.raises(datasheet.InputError, match="not a number"):
         datasheet.linearity_section(tmp_path)
+
+
+def test_band_curves_are_read_and_a_short_line_refused(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" 3.0e+08 -1.26e+01  3.0e+08  2.86e+01 \n 9.3e+08 -1.10e+01  9.3e+08  2.05e+01 \n")
+    curves = datasheet.read_curves(good, ["s11", "gain"])
+    print(f"read {len(curves['freq'])} points")
+    assert curves["freq"] == [3.0e8, 9.3e8]
+    assert curves["s11"] == [-12.6, -11.0]
+    assert curves["gain"] == [28.6, 20.5]
+
+    short = tmp_path / "short.dat"
+    short.write_text(" 3.0e+08 -1.26e+01  3.0e+08 \n")
+    with pytest.raises(datasheet.InputError, match="3 numbers, not 4"):
+        datasheet.read_curves(short, ["s11", "gain"])
+    with pytest.raises(datasheet.InputError, match="no such file"):
+        datasheet.read_curves(tmp_path / "missing.dat", ["nf"])

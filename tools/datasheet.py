@@ -27,8 +27,8 @@ SOURCES = {
     frozenset({"mixer_core"}): "extracted switch core",
     frozenset({"ppf", "mixer_core"}): "extracted core",
 }
-CONFIGS = ("arnquad", "ppf", "mixer_core")
-PLOTS = ("gain_if.png", "irr_band.png", "irr_draws.png")
+CONFIGS = ("arnquad", "ppf", "mixer_core", "lna")
+PLOTS = ("gain_if.png", "irr_band.png", "irr_draws.png", "lna_band.png")
 FLOOR_MARGIN_DB = 10.0
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 
@@ -55,6 +55,23 @@ TITLES = {
     "erf_abs": "Model RF quadrature error, magnitude",
     "noise_budget_typical": "Noise figure, double sideband, an estimate, budget at tt",
     "noise_budget": "Noise figure, double sideband, an estimate, budget at every corner",
+    "receiver_nf": "Receiver noise figure, LNA and down-converter, an estimate",
+    "receiver_irr": "Receiver image rejection, LNA and down-converter",
+    "receiver_irr_floor_margin": "Receiver image-rejection floor less the figure",
+    "receiver_h3": "Receiver third-harmonic response, LO at 300 MHz",
+    "lna_s11": "LNA input match S11, 300 to 930 MHz",
+    "lna_nf": "LNA noise figure, high gain, 300 to 930 MHz, at tt",
+    "lna_nf_corners": "LNA noise figure, high gain, 300 to 930 MHz",
+    "lna_gain": "LNA gain into the down-converter, high gain",
+    "lna_gain_receiver": "LNA gain less the receiver's need",
+    "lna_step": "LNA gain step between modes",
+    "lna_step_dc": "LNA drains' DC change between modes",
+    "lna_balance": "LNA output amplitude balance",
+    "lna_balance_phase": "LNA output phase balance",
+    "lna_iip3": "LNA IIP3, low gain",
+    "lna_cm_margin": "LNA common-mode loop phase margin",
+    "lna_startup": "LNA power-up settling",
+    "lna_current": "LNA supply current",
 }
 
 # Commands that make each input in its default folder
@@ -62,6 +79,7 @@ COMMANDS = {
     "arnquad": "signoff run signoff/arnquad.toml -j 8",
     "ppf": "signoff run signoff/ppf.toml",
     "mixer_core": "signoff run signoff/mixer_core.toml",
+    "lna": "signoff run signoff/lna.toml",
     "schematic": "signoff sim signoff/arnquad.toml irr conversion psrr current stability startup noise lo_drive "
                  "--schematic -j 8 --out build/signoff/datasheet-schematic",
     "schematic-ppf": "signoff sim signoff/ppf.toml rejection --schematic --out build/signoff/datasheet-schematic-ppf",
@@ -82,6 +100,16 @@ SCHEMATIC_ROLES = {
     "arnquad": "whole circuit, drawn cells from their schematics",
     "ppf": "polyphase filter from its schematic",
     "mixer_core": "switch core from its schematic",
+}
+
+LNA_PORTS = {
+    "VDD": ("supply", "As the down-converter's"),
+    "VSS": ("supply", "Ground"),
+    "RFIN": ("input", "Single-ended RF from a 50 ohm antenna match, 300 to 930 MHz, AC-coupled on chip"),
+    "OUTP": ("output", "Differential RF to RFP, in phase with RFIN at low frequency"),
+    "OUTN": ("output", "Differential RF to RFN"),
+    "IREF": ("input", "Reference current, 10 uA into the pin, its own"),
+    "HG": ("input", "Gain mode: high gain at VDD, low gain at VSS"),
 }
 
 # Rows that the model also predicts: the model file and its column
@@ -999,6 +1027,141 @@ def lo_section(run, config):
     return text + table(header, lines) + f"\n\nFrom run {run.label}."
 
 
+def read_curves(path, names):
+    """A wrdata record of curves over frequency: the frequency, then each named curve."""
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    rows = []
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise InputError(f"{path}:{line_number}: not a line of numbers") from None
+        if len(values) != 2 * len(names):
+            raise InputError(f"{path}:{line_number}: {len(values)} numbers, not {2 * len(names)}")
+        rows.append(values)
+    if not rows:
+        raise InputError(f"{path}: no points")
+    curves = {"freq": [row[0] for row in rows]}
+    for index, name in enumerate(names):
+        curves[name] = [row[2 * index + 1] for row in rows]
+    return curves
+
+
+def lna_band(run):
+    """S11, gain and noise figure over the band at each corner, from the LNA's whole run."""
+    if not run.ran:
+        return {}
+    corners = sorted({value.corner for value in run.values if value.row == "lna_s11"},
+                     key=lambda name: list(COLOURS).index(name) if name in COLOURS else len(COLOURS))
+    curves = {}
+    for corner in corners:
+        for mode in (1, 0):
+            curves[corner, mode] = read_curves(run.folder / "spec" / "lna_ac" / f"{corner}_hg_{mode}" / "lna_ac_band.dat",
+                                             ["s11", "gain"])
+        curves[corner, "nf"] = read_curves(run.folder / "spec" / "lna_noise" / corner / "lna_noise_band.dat", ["nf"])
+    return curves
+
+
+def plot_lna(curves, rows, path):
+    plt = pyplot()
+    limits = {row.name: row for row in rows}
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.2))
+    corners = list(dict.fromkeys(key[0] for key in curves))
+    for corner in corners:
+        colour = COLOURS.get(corner, "0.3")
+        for mode, style, word in ((1, "-", "high"), (0, "--", "low")):
+            band = curves[corner, mode]
+            freq = [value / 1e6 for value in band["freq"]]
+            axes[0].plot(freq, band["s11"], style, color=colour, lw=1.2, label=f"{corner}, {word} gain")
+            axes[1].plot(freq, band["gain"], style, color=colour, lw=1.2, label=f"{corner}, {word} gain")
+        noise = curves[corner, "nf"]
+        axes[2].plot([value / 1e6 for value in noise["freq"]], noise["nf"], "-", color=colour, lw=1.2, label=corner)
+    if "lna_s11" in limits and limits["lna_s11"].high is not None:
+        axes[0].axhline(limits["lna_s11"].high, color="0.4", ls=":", lw=1, label="limit")
+    if "lna_gain" in limits and limits["lna_gain"].low is not None:
+        axes[1].plot([433.92], [limits["lna_gain"].low], "kv", ms=5, label="limit at 433.92 MHz")
+    for name, style in (("lna_nf", ":"), ("lna_nf_corners", "-.")):
+        if name in limits and limits[name].high is not None:
+            axes[2].axhline(limits[name].high, color="0.4", ls=style, lw=1,
+                            label=f"limit, {', '.join(limits[name].corners) if len(limits[name].corners) == 1 else 'every corner'}")
+    for axis, label in zip(axes, ("S11 (dB)", "Gain into the down-converter (dB)", "Noise figure, high gain (dB)")):
+        axis.set_xlabel("RF (MHz)")
+        axis.set_ylabel(label)
+        axis.legend(fontsize=6)
+    save(figure, path)
+    plt.close(figure)
+
+
+def printed_at(run, bench, folder, names):
+    path = run.folder / "spec" / bench / folder / "run.log"
+    printed = read_printed(path)
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise InputError(f"{path}: the {bench} run printed no {', '.join(missing)}")
+    return printed
+
+
+def lna_section(run, curves, config, plot_link):
+    text = ("The LNA is a noise-cancelling balun in front of the down-converter, a leaf of its own with its own "
+            "configuration (`signoff/lna.toml`). A common-gate stage matches the 50 ohm antenna, and a cascoded "
+            "common-source stage senses the same input node, so that the common-gate device's channel noise "
+            "cancels in the differential output. Load resistors to VDD with PMOS sources under slow common-mode "
+            "loops hold the drains, and a deep n-well follower on each side drives RFP and RFN. In low gain a "
+            "resistor in series with a MIM capacitor shunts each drain, so the drains' DC does not move with the "
+            "mode. Every LNA bench drives RFIN from 50 ohm through an estimate of the pad and the ESD diode pair "
+            "(about 240 fF), and loads the outputs with the down-converter's input: the extracted polyphase filter "
+            "with a follower's gate on each output.\n\n")
+    lna_ports = [(name, *LNA_PORTS[name]) for name in LNA_PORTS]
+    text += table(["Port", "Direction", "Description"], lna_ports) + "\n\n"
+    if not run.ran:
+        return text + f"Not run: run {run.label} (`{rel(run.folder)}`) is missing."
+    if curves:
+        text += f"![LNA S11, gain and noise figure over the band]({plot_link})\n\n"
+    lines = []
+    for corner in [corner["name"] for corner in config.corners]:
+        high = printed_at(run, "lna_ac", f"{corner}_hg_1", ["s11_db", "gain_db", "gain_300_db", "gain_930_db"])
+        low = printed_at(run, "lna_ac", f"{corner}_hg_0", ["s11_db", "gain_db"])
+        noise = printed_at(run, "lna_noise", corner, ["nf_db", "nf_434_db"])
+        step = printed_at(run, "lna_step", corner, ["step_db", "idd_ma"])
+        lines.append((corner, f"{max(high['s11_db'], low['s11_db']):.1f} dB",
+                      f"{high['gain_300_db']:.1f} / {high['gain_db']:.1f} / {high['gain_930_db']:.1f} dB",
+                      f"{low['gain_db']:.1f} dB", f"{step['step_db']:.1f} dB",
+                      f"{noise['nf_434_db']:.2f} dB", f"{noise['nf_db']:.2f} dB", f"{step['idd_ma']:.2f} mA"))
+    text += table(["Corner", "S11, worst of band and modes", "Gain, high, 300 / 433.92 / 930 MHz", "Gain, low, 433.92 MHz",
+                   "Step", "NF at 433.92 MHz", "NF, worst of band", "Supply current"], lines)
+    text += (f"\n\nFrom run {run.label}. Gain is OUTP - OUTN over half the source's open-circuit voltage, the voltage at "
+             "a matched input. The noise figure is that of a 50 ohm source at 290 K, and the plot's curves are those of "
+             "the same run. The rows of the LNA are in the specification table above.")
+    return text
+
+
+def receiver_section(run, config):
+    text = ("The receiver's noise figure is an estimate, as the down-converter's is: the noise bench's RF side fed "
+            "from the LNA in high gain and a 50 ohm antenna source, combined with the amplifier's noise at 4 MHz, "
+            "referred to the 50 ohm source at the corner's temperature. Image rejection and the third-harmonic "
+            "response come from the whole chain in transistors at tt, without mismatch.\n\n")
+    if not run.ran:
+        return text + f"Not run: run {run.label} (`{rel(run.folder)}`) is missing."
+    lines = []
+    for corner in [corner["name"] for corner in config.corners]:
+        folder = run.folder / "spec" / "receiver_noise" / corner
+        if not folder.is_dir():
+            continue
+        printed = printed_at(run, "receiver_noise", corner, ["nf_db", "nf_915_db", "nf_lna_db", "lna_share_pct", "lna_gain_db"])
+        lines.append((corner, f"{printed['nf_db']:.2f} dB", f"{printed['nf_915_db']:.2f} dB", f"{printed['nf_lna_db']:.2f} dB",
+                      f"{printed['lna_gain_db']:.1f} dB", f"{printed['lna_share_pct']:.0f}%"))
+    if not lines:
+        raise InputError(f"{run.folder}/spec/receiver_noise: no runs")
+    text += table(["Corner", "NF, LO 433.92 MHz", "NF, LO 915 MHz", "LNA alone, 433.92 MHz", "LNA gain, 433.92 MHz",
+                   "LNA's share of the excess noise"], lines)
+    text += f"\n\nFrom run {run.label}."
+    return text
+
+
 LINEARITY_COLUMNS = ("corner", "gain_db", "p1db_dbm", "out_mv", "iip3_low_dbm", "iip3_high_dbm", "iip3_dbm", "commit", "clean")
 
 
@@ -1175,6 +1338,8 @@ def write_datasheet(arguments, argv):
                         "signoff run signoff/ppf.toml", True, configs["ppf"]),
         "mixer_core": load_run(next(letters), "switch core, extracted with wire resistance", arguments.mixer_core,
                                "signoff run signoff/mixer_core.toml", True, configs["mixer_core"]),
+        "lna": load_run(next(letters), "LNA, the extracted filter as its load", arguments.lna,
+                        "signoff run signoff/lna.toml", True, configs["lna"]),
     }
     every_row = [row for config in configs.values() for row in config.rows]
     schematic_runs = []
@@ -1230,6 +1395,9 @@ def write_datasheet(arguments, argv):
         plot_band(model, points, configs["arnquad"].rows, plots / "irr_band.png")
     if model["draws"] and any(draw[2] is not None for draw in model["draws"]):
         plot_draws(model, configs["arnquad"].rows, plots / "irr_draws.png")
+    lna_curves = lna_band(runs["lna"])
+    if lna_curves:
+        plot_lna(lna_curves, configs["lna"].rows, plots / "lna_band.png")
 
     # Write the page
     out = []
@@ -1302,6 +1470,12 @@ def write_datasheet(arguments, argv):
 
     add("## Linearity\n")
     add(linearity_section(ROOT / "doc" / "linearity", link) + "\n")
+
+    add("## LNA\n")
+    add(lna_section(runs["lna"], lna_curves, configs["lna"], link(plots / "lna_band.png")) + "\n")
+
+    add("## Receiver\n")
+    add(receiver_section(runs["arnquad"], configs["arnquad"]) + "\n")
 
     add("## Image rejection\n")
     add("### Model\n")
@@ -1428,6 +1602,7 @@ def main(argv=None):
     parser.add_argument("--arnquad", default="build/signoff/arnquad", help="out folder of signoff run signoff/arnquad.toml")
     parser.add_argument("--ppf", default="build/signoff/ppf", help="out folder of signoff run signoff/ppf.toml")
     parser.add_argument("--mixer-core", default="build/signoff/mixer_core", help="out folder of signoff run signoff/mixer_core.toml")
+    parser.add_argument("--lna", default="build/signoff/lna", help="out folder of signoff run signoff/lna.toml")
     parser.add_argument("--schematic", action="append", help="out folder of a signoff sim --schematic run (repeat for more)")
     parser.add_argument("--conversion", default="build/signoff/datasheet-conversion", help="out folder with conversion runs")
     parser.add_argument("--irr", action="append", help="out folder of irr runs across the band (repeat for more)")
