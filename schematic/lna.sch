@@ -283,10 +283,10 @@ C {lab_pin.sym} 1600 650 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {Cascode: without it the gate-drain capacitance
 of M2 times the drain gain would put about
 1.7 pF on X. L 0.25, gm/gds near 40} 1560 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=18.4 L=18.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 620 0 0 {name=l59 sig_type=std_logic lab=C}
 C {lab_pin.sym} 2100 680 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {680 fF MIM, bottom plate on VSS. Slows
+T {745 fF MIM, bottom plate on VSS. Slows
 this cascode node toward the common-gate
 path, which halves the curvature of the
 output phase error over the band} 2080 700 0 0 0.2 0.2 {}
@@ -510,10 +510,10 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 3140 1520 0 0 {name=l108 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3140 1580 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {wire} 3120 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1550 0 0 {name=CTN model=cap_mim_m3_1 W=5.34 L=5.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1550 0 0 {name=CTN model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3660 1520 0 0 {name=l110 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3660 1580 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {57 fF MIM, bottom plate on VSS. Centres
+T {50 fF MIM, bottom plate on VSS. Centres
 the phase error between ff_hot, where the
 MIM reads 11% low, and ss_cold} 3640 1600 0 0 0.2 0.2 {}
 T {Followers} -700 1850 0 0 0.4 0.4 {}
@@ -671,8 +671,8 @@ C {lab_pin.sym} 4180 2030 0 0 {name=l143 sig_type=std_logic lab=VSS}
 T {wire} 4160 2050 0 0 0.2 0.2 {}
 T {Low gain} -700 2300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -500 2450 0 0 {name=RSH1
-W=5.73
-L=10.21
+W=2.85
+L=4.55
 model=res_high_po
 spiceprefix=X
 mult=8}
@@ -680,7 +680,10 @@ C {lab_pin.sym} -500 2420 0 0 {name=l144 sig_type=std_logic lab=DP}
 C {lab_pin.sym} -500 2480 0 0 {name=l145 sig_type=std_logic lab=T1}
 C {lab_pin.sym} -520 2450 0 0 {name=l146 sig_type=std_logic lab=VSS}
 T {80 ohm as 8 units: with CS1 it lowers
-the load for 18 dB less gain at 434 MHz} -520 2500 0 0 0.2 0.2 {}
+the load for 18 dB less gain at 434 MHz.
+2.85 um wide: half the poly capacitance of
+5.73 um, which put about 60 fF on DP, for
+1.1 dB more gain at 930 MHz} -520 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 20 2450 0 0 {name=CS1 model=cap_mim_m3_1 W=24.85 L=24.85 MF=6 spiceprefix=X}
 C {lab_pin.sym} 20 2420 0 0 {name=l147 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 20 2480 0 0 {name=l148 sig_type=std_logic lab=B1}
@@ -716,8 +719,8 @@ C {lab_pin.sym} 1080 2450 0 1 {name=l154 sig_type=std_logic lab=VSS}
 T {At VSS, so its gate has all of VDD;
 21 ohm on, in series with RSH1} 1040 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1580 2450 0 0 {name=RSH2
-W=5.73
-L=10.21
+W=2.85
+L=4.55
 model=res_high_po
 spiceprefix=X
 mult=30}
@@ -726,7 +729,8 @@ C {lab_pin.sym} 1580 2480 0 0 {name=l156 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1560 2450 0 0 {name=l157 sig_type=std_logic lab=VSS}
 T {30 units: the low-gain ratio, 3.75, is
 set apart from the load ratio, because
-the shunts swamp what does not scale} 1560 2500 0 0 0.2 0.2 {}
+the shunts swamp what does not scale.
+2.85 um wide, as RSH1} 1560 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2450 0 0 {name=CS2 model=cap_mim_m3_1 W=24.85 L=24.85 MF=22 spiceprefix=X}
 C {lab_pin.sym} 2100 2420 0 0 {name=l158 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2100 2480 0 0 {name=l159 sig_type=std_logic lab=B2}
