@@ -283,10 +283,10 @@ C {lab_pin.sym} 1600 650 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {Cascode: without it the gate-drain capacitance
 of M2 times the drain gain would put about
 1.7 pF on X. L 0.25, gm/gds near 40} 1560 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=18.4 L=18.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 620 0 0 {name=l59 sig_type=std_logic lab=C}
 C {lab_pin.sym} 2100 680 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {745 fF MIM, bottom plate on VSS. Slows
+T {680 fF MIM, bottom plate on VSS. Slows
 this cascode node toward the common-gate
 path, which halves the curvature of the
 output phase error over the band} 2080 700 0 0 0.2 0.2 {}
@@ -536,8 +536,9 @@ C {lab_pin.sym} -520 2000 0 0 {name=l113 sig_type=std_logic lab=DP}
 C {lab_pin.sym} -480 2030 0 1 {name=l114 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -480 2000 0 1 {name=l115 sig_type=std_logic lab=OUTP}
 T {Deep n-well, body on source: 0.6 dB more
-gain than with the body on VSS. 1.0 mA,
-16 mS, 61 ohm out into the filter} -520 2050 0 0 0.2 0.2 {}
+gain than with the body on VSS. A 22 uA feed
+rather than 17 uA: 0.4 dB more gain, less
+noise at 930 MHz and a flatter phase error} -520 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 2000 0 0 {name=MF2
 W=96
 L=0.15
@@ -593,9 +594,9 @@ C {lab_pin.sym} 1600 1970 0 1 {name=l124 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1560 2000 0 0 {name=l125 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1600 2030 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1600 2000 0 1 {name=l127 sig_type=std_logic lab=VSS}
-T {1.0 mA in 2 um fingers; 0.16 V above
-Vdsat at ss, 1.62 V, -40 C with the
-source at 0.26 V} 1560 2050 0 0 0.2 0.2 {}
+T {60 times MSR, in 2 um fingers; 0.09 V
+above Vdsat at ss, 1.62 V, -40 C with
+the source at 0.22 V} 1560 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2000 0 0 {name=MS2
 W=240
 L=0.5
@@ -633,7 +634,7 @@ C {lab_pin.sym} 2640 1970 0 1 {name=l132 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 2600 2000 0 0 {name=l133 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 2640 2030 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 2000 0 1 {name=l135 sig_type=std_logic lab=VSS}
-T {two sink fingers at 17 uA} 2600 2050 0 0 0.2 0.2 {}
+T {two sink fingers at 22 uA} 2600 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3140 2000 0 0 {name=MC4
 W=10
 L=4
@@ -1267,9 +1268,9 @@ C {lab_pin.sym} 4200 3770 0 1 {name=l276 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4200 3800 0 1 {name=l277 sig_type=std_logic lab=VDD}
 T {57 uA} 4160 3850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 3800 0 0 {name=MPF
-W=70
+W=90
 L=2
-nf=7
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1284,4 +1285,4 @@ C {lab_pin.sym} 4720 3830 0 1 {name=l278 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 4680 3800 0 0 {name=l279 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 4720 3770 0 1 {name=l280 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4720 3800 0 1 {name=l281 sig_type=std_logic lab=VDD}
-T {17 uA} 4680 3850 0 0 0.2 0.2 {}
+T {22 uA} 4680 3850 0 0 0.2 0.2 {}
