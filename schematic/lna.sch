@@ -258,9 +258,9 @@ C {lab_pin.sym} 1080 620 0 1 {name=l51 sig_type=std_logic lab=C}
 C {lab_pin.sym} 1040 650 0 0 {name=l52 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1080 680 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 650 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {5.55 mA, 83 mS: 4.1 times the common gate.
-Its channel noise is the largest share of F
-(gamma near 1.6 in this model), so it takes
+T {5.8 mA, about 86 mS: 4.2 times the common
+gate. Its channel noise is the largest share
+of F (gamma near 1.6 in this model), so it takes
 the current the budget leaves. 0.9 pF at X} 1040 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 650 0 0 {name=M3
 W=400
@@ -283,10 +283,10 @@ C {lab_pin.sym} 1600 650 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {Cascode: without it the gate-drain capacitance
 of M2 times the drain gain would put about
 1.7 pF on X. L 0.25, gm/gds near 40} 1560 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=18.4 L=18.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 620 0 0 {name=l59 sig_type=std_logic lab=C}
 C {lab_pin.sym} 2100 680 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {680 fF MIM, bottom plate on VSS. Slows
+T {745 fF MIM, bottom plate on VSS. Slows
 this cascode node toward the common-gate
 path, which halves the curvature of the
 output phase error over the band} 2080 700 0 0 0.2 0.2 {}
@@ -510,10 +510,10 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 3140 1520 0 0 {name=l108 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3140 1580 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {wire} 3120 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1550 0 0 {name=CTN model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1550 0 0 {name=CTN model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3660 1520 0 0 {name=l110 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3660 1580 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {50 fF MIM, bottom plate on VSS. Centres
+T {58 fF MIM, bottom plate on VSS. Centres
 the phase error between ff_hot, where the
 MIM reads 11% low, and ss_cold} 3640 1600 0 0 0.2 0.2 {}
 T {Followers} -700 1850 0 0 0.4 0.4 {}
@@ -724,11 +724,11 @@ W=2.85
 L=4.55
 model=res_high_po
 spiceprefix=X
-mult=30}
+mult=31}
 C {lab_pin.sym} 1580 2420 0 0 {name=l155 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1580 2480 0 0 {name=l156 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1560 2450 0 0 {name=l157 sig_type=std_logic lab=VSS}
-T {30 units: the low-gain ratio, 3.75, is
+T {31 units: the low-gain ratio, 3.9, is
 set apart from the load ratio, because
 the shunts swamp what does not scale.
 2.85 um wide, as RSH1} 1560 2500 0 0 0.2 0.2 {}
@@ -1230,9 +1230,9 @@ C {lab_pin.sym} 3160 3800 0 1 {name=l269 sig_type=std_logic lab=VDD}
 T {57 uA; 0.12 V above Vdsat at
 ss, 1.62 V, -40 C} 3120 3850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 3800 0 0 {name=MPG2
-W=230
+W=240
 L=2
-nf=23
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1247,7 +1247,8 @@ C {lab_pin.sym} 3680 3830 0 1 {name=l270 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 3640 3800 0 0 {name=l271 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 3680 3770 0 1 {name=l272 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3680 3800 0 1 {name=l273 sig_type=std_logic lab=VDD}
-T {57 uA} 3640 3850 0 0 0.2 0.2 {}
+T {60 uA: 24 fingers of MPB, for the
+current density of M2} 3640 3850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4180 3800 0 0 {name=MPC
 W=230
 L=2
