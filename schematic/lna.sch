@@ -283,7 +283,7 @@ C {lab_pin.sym} 1600 650 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {Cascode: without it the gate-drain capacitance
 of M2 times the drain gain would put about
 1.7 pF on X. L 0.25, gm/gds near 40} 1560 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=19.3 L=19.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=19.0 L=19.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 620 0 0 {name=l59 sig_type=std_logic lab=C}
 C {lab_pin.sym} 2100 680 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {745 fF MIM, bottom plate on VSS. Slows
@@ -433,15 +433,16 @@ the outputs with M2 at 4.1 times the gm and
 the cascode losses of both paths} 0 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 1550 0 0 {name=RD1
 W=5.73
-L=1.58
+L=2.47
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 540 1520 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 1580 0 0 {name=l93 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 520 1550 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {150 ohm degenerates MP1: 0.1 to 0.2 dB
-off the noise figure at tt} 520 1600 0 0 0.2 0.2 {}
+T {200 ohm degenerates MP1: 0.04 dB less
+noise figure at tt than 150 ohm. More would
+take MP1 past the loop's reach at ss_cold} 520 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1550 0 0 {name=MP1
 W=80
 L=0.5
@@ -463,10 +464,10 @@ C {lab_pin.sym} 1080 1550 0 1 {name=l98 sig_type=std_logic lab=VDD}
 T {Carries 0.75 mA that RL1 cannot at 1.07 V.
 Low Vt, so VPG1 stays within the error
 amplifier's swing at ss, 1.62 V, -40 C,
-where it keeps 0.22 V above Vdsat} 1040 1600 0 0 0.2 0.2 {}
+where it keeps more than 0.1 V above Vdsat} 1040 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1580 1550 0 0 {name=RD2
 W=5.73
-L=1.58
+L=2.47
 model=res_high_po
 spiceprefix=X
 mult=6}
@@ -492,8 +493,8 @@ C {lab_pin.sym} 2120 1580 0 1 {name=l102 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2080 1550 0 0 {name=l103 sig_type=std_logic lab=VPG2}
 C {lab_pin.sym} 2120 1520 0 1 {name=l104 sig_type=std_logic lab=SP2}
 C {lab_pin.sym} 2120 1550 0 1 {name=l105 sig_type=std_logic lab=VDD}
-T {6 x MP1 for 4.2 mA; 0.24 V above
-Vdsat at ss, 1.62 V, -40 C} 2080 1600 0 0 0.2 0.2 {}
+T {6 x MP1 for 4.2 mA; more than 0.1 V
+above Vdsat at ss, 1.62 V, -40 C} 2080 1600 0 0 0.2 0.2 {}
 C {capa.sym} 2620 1550 0 0 {name=CWP
 m=1
 value=20f
