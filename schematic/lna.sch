@@ -441,8 +441,9 @@ C {lab_pin.sym} 540 1520 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 1580 0 0 {name=l93 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 520 1550 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {200 ohm degenerates MP1: 0.04 dB less
-noise figure at tt than 150 ohm. More would
-take MP1 past the loop's reach at ss_cold} 520 1600 0 0 0.2 0.2 {}
+noise figure at tt than 150 ohm. At 250 ohm
+the loop lost its reach at ss_cold and DP
+sagged 15 mV below its level at 150 ohm} 520 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1550 0 0 {name=MP1
 W=80
 L=0.5
