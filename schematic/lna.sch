@@ -596,9 +596,9 @@ C {lab_pin.sym} 1600 1970 0 1 {name=l124 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1560 2000 0 0 {name=l125 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1600 2030 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1600 2000 0 1 {name=l127 sig_type=std_logic lab=VSS}
-T {60 times MSR, in 2 um fingers; 0.09 V
+T {60 times MSR, in 2 um fingers; 0.12 V
 above Vdsat at ss, 1.62 V, -40 C with
-the source at 0.22 V} 1560 2050 0 0 0.2 0.2 {}
+the source at 0.23 V} 1560 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2000 0 0 {name=MS2
 W=240
 L=0.5

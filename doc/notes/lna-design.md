@@ -4,29 +4,33 @@ The LNA is a noise-cancelling balun. A cascoded common-gate stage matches the 50
 
 ## Ratios
 
-The common-source stage runs at 5.55 mA and 83 mS, 4.1 times the common gate's 20.4 mS, rather than the three times of the first plan, because its noise sets most of the noise figure (design note "LNA noise figure above its rows"). The load ratio follows the balance, not the gm ratio: the common-source load is 23 units of 12 kohm in parallel (522 ohm) against 8 units (1.5 kohm), a ratio of 2.9, because the coupling capacitor passes 96% of X to the common-source gate, the body term adds to the common-gate gm, and the two cascodes lose differently. The low-gain shunts have their own ratio, 30 units against 8, because in low gain they swamp the parts of each load that do not scale.
+The common-source stage runs at 5.8 mA and 85 mS, 4.2 times the common gate's 20.4 mS, rather than the three times of the first plan, because its noise sets most of the noise figure (design note "LNA noise figure above its rows"). The load ratio follows the balance, not the gm ratio: the common-source load is 23 units of 12 kohm in parallel (522 ohm) against 8 units (1.5 kohm), a ratio of 2.9, because the coupling capacitor passes 96% of X to the common-source gate, the body term adds to the common-gate gm, and the two cascodes lose differently. The low-gain shunts have their own ratio, 31 units against 8, because in low gain they swamp the parts of each load that do not scale. They are 2.85 um wide, because at 5.73 um their poly put about 60 fF on DP and 225 fF on DN in high gain.
 
 ## Drain level
 
-VREF is a divider of VDD, so the drains sit at 0.97 V at 1.62 V, 1.07 V at 1.8 V and 1.18 V at 1.98 V. At the low supply this keeps each follower's sink 0.16 V above its Vdsat, with the follower's source at 0.26 V, and leaves 0.65 V for the PMOS source. The load resistors then carry a current that changes less over the corners than with a fixed level, so the sources keep conducting at ff_hot. Each drain has its own loop, so the drains do not part when the two stage currents drift apart.
+VREF is a divider of VDD, so the drains sit at 0.97 V at 1.62 V, 1.07 V at 1.8 V and 1.18 V at 1.98 V. At the low supply this keeps each follower's sink 0.12 V above its Vdsat, with the follower's source at 0.23 V, and leaves 0.65 V for the PMOS source. The load resistors then carry a current that changes less over the corners than with a fixed level, so the sources keep conducting at ff_hot. Each drain has its own loop, so the drains do not part when the two stage currents drift apart.
+
+## Phase trims
+
+Two MIM capacitors with their bottom plates on VSS trim the output phase: 745 fF on the common-source cascode node, which flattens the phase error over the band, and 58 fF on DN, which centres it. The MIM reads 11% low at ff_hot and 11.5% high at ss_cold, so the two are centred between those corners. The phase error then spans -2.84 to 2.89 deg over the corners, the band and both modes. Any change to a stage's current or to a drain's capacitance moves it, so such a change is followed by a retrim (design note "LNA output balance over the corners").
 
 ## Low gain
 
-The series MIM holds each drain's DC in both modes: the drains move by less than 0.1 mV between modes. Its size is a trade between area and the step's flatness over the band. With 7.4 pF, 80 ohm and the switch's 21 ohm the shunt's corner sits near 210 MHz, which gives 17.5 to 18.0 dB at 433.92 MHz over the corners. The common-source side copies the common-gate side's time constant, so the balance holds in low gain.
+The series MIM holds each drain's DC in both modes: the drains move by less than 0.1 mV between modes. Its size is a trade between area and the step's flatness over the band. With 7.4 pF, 80 ohm and the switch's 21 ohm the shunt's corner sits near 210 MHz, which gives 18.1 to 18.5 dB at 433.92 MHz over the corners. The common-source side copies the common-gate side's time constant, so the balance holds in low gain.
 
 ## Budgets at tt
 
 | Block | Current |
 |---|---|
 | Common gate | 1.23 mA |
-| Common source | 5.55 mA |
-| Followers | 2 x 1.0 mA |
-| Bias, loops and reference | 0.28 mA |
-| Total, from the supply | 9.07 mA |
+| Common source | 5.79 mA |
+| Followers | 2 x 1.28 mA |
+| Bias, loops and reference | 0.30 mA |
+| Total, from the supply | 9.88 mA |
 
 | Stage, 433.92 MHz, tt | Gain |
 |---|---|
 | X over half the source voltage | -0.4 dB |
-| Drains, differential, over X | 30.1 dB |
-| Followers into the down-converter's input | -2.8 dB |
-| Total, OUTP - OUTN over half the source voltage | 26.9 dB |
+| Drains, differential, over X | 30.8 dB |
+| Followers into the down-converter's input | -2.5 dB |
+| Total, OUTP - OUTN over half the source voltage | 27.9 dB |

@@ -1,21 +1,21 @@
 # LNA noise figure above its rows
 
-The LNA's noise figure in high gain, worst of 300 to 930 MHz, is 3.65 dB at tt, 2.73 dB at ss_cold and 4.50 dB at ff_hot, against 3 dB at tt and 3.5 dB at every corner. At 433.92 MHz it is 3.24, 2.42 and 3.99 dB. Both rows stand in `signoff/pending`.
+The LNA's noise figure in high gain, worst of 300 to 930 MHz, is 3.49 dB at tt, 2.60 dB at ss_cold and 4.30 dB at ff_hot, against 3 dB at tt and 3.5 dB at every corner. At 433.92 MHz it is 3.14, 2.35 and 3.88 dB. The worst point is 930 MHz at every corner. Both rows stand in `signoff/pending`.
 
-**Cause.** The common-source device sets most of the excess noise, because the kit's model gives NMOS a drain noise of 1.5 to 2.1 times 4kT gm in moderate inversion (low and regular Vt, L 0.15 to 0.5 um). At 84 mS its part of F - 1 is 0.49. The bias resistor at the common-gate source adds 50 / 321 ohm, and because its conductance takes part of the match, the common-gate noise no longer cancels completely. At ff_hot every device runs at 358 K against the 290 K source and the transconductances are about 10% lower, which adds 0.75 to 0.85 dB.
+**Cause.** The common-source device sets most of the excess noise, because the kit's model gives NMOS a drain noise of 1.5 to 2.1 times 4kT gm in moderate inversion (low and regular Vt, L 0.15 to 0.5 um). At 85 mS its part of F - 1 is 0.48. The bias resistor at the common-gate source adds 50 / 334 ohm, and because its conductance takes part of the match, the common-gate noise no longer cancels completely. At ff_hot every device runs at 358 K against the 290 K source and the transconductances are about 10% lower, which adds 0.75 to 0.85 dB.
 
-| Source at tt, 433.92 MHz | Share of output noise |
-|---|---|
-| 50 ohm source | 48.3% |
-| Common-source device M2 | 23.5% |
-| Bias resistor RB | 7.7% |
-| Source MP1 and its resistor RD1 | 7.4% |
-| Common-gate device M1, residue | 3.7% |
-| Load RL1 | 2.2% |
-| Source MP2, RD2, load RL2 | 3.3% |
-| Followers, sinks, cascodes and the rest | 3.9% |
+| Source at tt | Share at 433.92 MHz | Share at 930 MHz |
+|---|---|---|
+| 50 ohm source | 49.4% | 45.6% |
+| Common-source device M2 | 23.6% | 21.3% |
+| Bias resistor RB | 7.9% | 7.1% |
+| Source MP1 and its resistor RD1 | 6.8% | 7.0% |
+| Common-gate device M1 and its cascode, residue | 4.5% | 8.0% |
+| Load RL1 | 2.3% | 2.3% |
+| Source MP2, RD2, load RL2 | 2.8% | 2.7% |
+| Followers, sinks, cascode M3 and the rest | 2.8% | 6.0% |
 
-At 930 MHz the residue of M1 and the followers rise, because the input and drain capacitances detune the cancellation.
+Between 433.92 and 930 MHz the drains' poles take 5.6 dB off the gain, so the followers' noise counts for more, and the input and drain capacitances detune the cancellation of M1. Every lever at the input meets the match: S11 at 930 MHz is set by the capacitance at X, and at ff_hot it has 0.77 dB left. A larger or denser common-source device, or a PMOS beside it, adds capacitance there, and the supply row leaves 0.12 mA.
 
 **Attempts.** Each gives the worst of the band (and 433.92 MHz) at tt, then ff_hot, with the supply current at tt.
 
@@ -26,6 +26,17 @@ At 930 MHz the residue of M1 and the followers rise, because the input and drain
 | 3 | Common source 5.9 mA with a 20 pF coupling capacitor | 3.27 (3.08) dB | 4.03 (3.80) dB | 9.7 mA | S11 -9.8 dB at ff_hot |
 | 4 | Common source 7.8 mA | 3.07 (2.84) dB | not run | 11.7 mA | over the 10 mA row, S11 -9.4 dB |
 | 5 | A share of the bias from VDD over a resistor, so that currents rise 25% at ff_hot | 3.35 (3.13) dB | 3.89 (3.70) dB | 9.0 mA | bias tied to the supply; not kept |
-| 6 | Kept: cascoded common gate for the match, common source 5.6 mA, 150 ohm under the PMOS sources | 3.65 (3.24) dB | 4.50 (3.99) dB | 9.07 mA | every other row met |
+| 6 | Cascoded common gate for the match, common source 5.6 mA, 150 ohm under the PMOS sources | 3.65 (3.24) dB | 4.50 (3.99) dB | 9.07 mA | every other row met |
+| 7 | A PMOS half of the common source: 250 um at L 0.15, its gate AC-coupled from X by 9.9 pF and biased from a one-finger replica, its drain on the common-source cascode node so that it reuses the current of M2; common-source load 40 units | 3.40 (2.86) dB | not run | 9.42 mA | S11 -9.53 dB at tt, phase error -4.7 deg; without the 600 fF trim 3.30 (2.82) dB with S11 -9.46 dB and -12.5 deg; not kept |
+| 8 | The same PMOS at 160 um, load 32 units, 300 fF trim | 3.44 (2.98) dB | not run | 9.28 mA | S11 -9.97 dB at tt, -1.05 dB and -8.5 deg; not kept |
+| 9 | 300 ohm under each PMOS source | 3.57 (3.14) dB | not run | 9.07 mA | margin of the sources above Vdsat 134 mV at tt (244 before), phase error 2.6 deg at tt; not kept |
+| 10 | Common-source replica feed 72 uA, current density of M2 up 26% | 3.43 (3.05) dB, before a retrim | not run | 10.53 mA | over the 10 mA row; not kept |
+| 11 | RB 400 ohm, its replica and the common-gate cascode bias scaled with it | 3.55 (3.12) dB | 4.35 (3.84) dB | 9.09 mA | S11 -10.60 dB at ff_hot, amplitude -0.59 to -0.89 dB, least margin of the bias devices, sources and sinks above Vdsat 41 mV at ss_cold; not kept |
+| 12 | Low-gain shunt resistors 2.85 um wide (5.73 um before), whose poly put about 60 fF on DP and 225 fF on DN in high gain; trims retrimmed | 3.60 (3.23) dB | 4.43 (3.98) dB | 9.07 mA | kept; at 1.41 um 3.58 (3.23) dB, but no trim tried kept the phase error within 3 deg at every corner |
+| 13 | Common-source replica feed 62.5 uA on attempt 12, low-gain shunt 31 units | 3.52 (3.16) dB, before a retrim | 4.33 (3.90) dB | 9.56 mA | no trim tried kept the phase error within 3 deg at every corner; not kept |
+| 14 | Attempt 11 on attempt 12, load 25 units, low-gain shunt 32 units | 3.48 (3.09) dB | 4.28 (3.81) dB | 9.09 mA | amplitude -0.60 dB at ss_cold, phase error -3.8 deg at ff_hot and 3.7 deg in low gain; not kept |
+| 15 | Follower feed 22 uA (17 uA before), trims retrimmed | 3.56 (3.22) dB | 4.37 (3.95) dB | 9.64 mA | kept; 0.4 dB more gain, and the phase error spreads less over the corners |
+| 16 | Common-source replica feed 60 uA, low-gain shunt 31 units, trims retrimmed | 3.53 (3.19) dB | 4.33 (3.92) dB | 9.88 mA | kept |
+| 17 | 200 ohm under each PMOS source, trims retrimmed | 3.49 (3.14) dB | 4.30 (3.88) dB | 9.88 mA | kept, every other row met; 250 ohm gave 3.46 dB, but the loop lost its reach at ss_cold and DP sagged 15 mV there |
 
-The cascode that attempt 6 needed for S11 (design note "LNA input conductance in high gain") costs the common-gate device its drain headroom, so RB could not grow, and more current in the common gate, which the match asked for, raised the current that the PMOS sources carry. A common-source current large enough for 3 dB at tt across the band, near 8 mA, does not fit the 10 mA row with followers of 1 mA. The receiver's noise estimate should therefore use these figures.
+The cascode that attempt 6 needed for S11 (design note "LNA input conductance in high gain") costs the common-gate device its drain headroom, so RB could not grow without taking the bias devices to 41 mV above Vdsat at ss_cold and moving the balance over the corners (attempts 11 and 14). A PMOS half of the common source (attempts 7 and 8) took 0.2 to 0.4 dB off at no extra current, but its gate capacitance and the larger Miller factor of M2, whose cascode now carried less current, cost 1 to 1.5 dB of S11 at 930 MHz, which the row does not have. Each change to a stage's current or to a drain's capacitance moves the output phase error, which now spreads 5.7 deg over the corners and the band against 6 deg allowed, so every kept step was retrimmed with the two MIM trims. A common-source current large enough for 3 dB at tt across the band, near 8 mA, does not fit the 10 mA row. The receiver's noise estimate should therefore use the figures of attempt 17. The narrower shunts and the larger follower feed also raised the high-gain gain at 433.92 MHz at ff_hot from 25.80 to 26.75 dB, still 1.15 dB short of the 27.9 dB that the receiver's 7.5 dB needs there.
