@@ -33,17 +33,18 @@ T {CIN bottom plate,
 10 fF a unit} 0 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 -250 0 0 {name=RB
 W=5.73
-L=4.61
+L=5.29
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 540 -280 0 0 {name=l5 sig_type=std_logic lab=X}
 C {lab_pin.sym} 540 -220 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -250 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {334 ohm holds X at 0.41 V with 1.23 mA.
-It adds 50/334 to F and 3.0 mS to the
-match. More would lift VC1 past what its
-feed can reach at ss, 1.62 V} 520 -200 0 0 0.2 0.2 {}
+T {373 ohm holds X at 0.46 V with 1.24 mA.
+It adds 50/373 to F and 2.7 mS to the match.
+More would lift VC1 past what its feed can
+reach at ss, 1.62 V: MPC1 keeps 80 mV above
+Vdsat there, and 41 mV with RB 11% larger} 520 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 -250 0 0 {name=M1
 W=120
 L=0.15
@@ -139,7 +140,7 @@ T {One finger of M1 over 24 times RB,
 so 57 uA here puts 1.23 mA in M1} -520 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 20 200 0 0 {name=RBR
 W=5.73
-L=134.95
+L=151.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -187,14 +188,14 @@ C {lab_pin.sym} 1080 200 0 1 {name=l36 sig_type=std_logic lab=C1R}
 T {One finger of M1C, deep n-well} 1040 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1580 200 0 0 {name=RC1R
 W=1.41
-L=47.28
+L=49.77
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1580 170 0 0 {name=l37 sig_type=std_logic lab=C1R}
 C {lab_pin.sym} 1580 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {C1 near 0.64 V, 0.22 V across M1
+T {C1 near 0.67 V, 0.2 V across M1
 at tt; it scales with RB over the corners} 1560 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MC6
 W=10
@@ -283,10 +284,10 @@ C {lab_pin.sym} 1600 650 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {Cascode: without it the gate-drain capacitance
 of M2 times the drain gain would put about
 1.7 pF on X. L 0.25, gm/gds near 40} 1560 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=19.0 L=19.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 650 0 0 {name=CTC model=cap_mim_m3_1 W=18.4 L=18.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 620 0 0 {name=l59 sig_type=std_logic lab=C}
 C {lab_pin.sym} 2100 680 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {745 fF MIM, bottom plate on VSS. Slows
+T {680 fF MIM, bottom plate on VSS. Slows
 this cascode node toward the common-gate
 path, which halves the curvature of the
 output phase error over the band} 2080 700 0 0 0.2 0.2 {}
@@ -424,12 +425,12 @@ W=0.69
 L=24.42
 model=res_high_po
 spiceprefix=X
-mult=23}
+mult=24}
 C {lab_pin.sym} 20 1520 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1580 0 0 {name=l90 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 0 1550 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {23 units, 522 ohm: the ratio that balances
-the outputs with M2 at 4.1 times the gm and
+T {24 units, 500 ohm: the ratio that balances
+the outputs with M2 at 4.2 times the gm and
 the cascode losses of both paths} 0 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 1550 0 0 {name=RD1
 W=5.73
@@ -512,10 +513,10 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 3140 1520 0 0 {name=l108 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3140 1580 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {wire} 3120 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1550 0 0 {name=CTN model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1550 0 0 {name=CTN model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3660 1520 0 0 {name=l110 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3660 1580 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {58 fF MIM, bottom plate on VSS. Centres
+T {77 fF MIM, bottom plate on VSS. Centres
 the phase error between ff_hot, where the
 MIM reads 11% low, and ss_cold} 3640 1600 0 0 0.2 0.2 {}
 T {Followers} -700 1850 0 0 0.4 0.4 {}
@@ -726,11 +727,11 @@ W=2.85
 L=4.55
 model=res_high_po
 spiceprefix=X
-mult=31}
+mult=32}
 C {lab_pin.sym} 1580 2420 0 0 {name=l155 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1580 2480 0 0 {name=l156 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1560 2450 0 0 {name=l157 sig_type=std_logic lab=VSS}
-T {31 units: the low-gain ratio, 3.9, is
+T {32 units: the low-gain ratio, 4.0, is
 set apart from the load ratio, because
 the shunts swamp what does not scale.
 2.85 um wide, as RSH1} 1560 2500 0 0 0.2 0.2 {}
