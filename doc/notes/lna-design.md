@@ -4,7 +4,7 @@ The LNA is a noise-cancelling balun. A cascoded common-gate stage matches the 50
 
 ## Ratios
 
-The common-source stage runs at 5.8 mA and 85 mS, 4.2 times the common gate's 20.4 mS, rather than the three times of the first plan, because its noise sets most of the noise figure (design note "LNA noise figure above its rows"). The load ratio follows the balance, not the gm ratio: the common-source load is 23 units of 12 kohm in parallel (522 ohm) against 8 units (1.5 kohm), a ratio of 2.9, because the coupling capacitor passes 96% of X to the common-source gate, the body term adds to the common-gate gm, and the two cascodes lose differently. The low-gain shunts have their own ratio, 31 units against 8, because in low gain they swamp the parts of each load that do not scale. They are 2.85 um wide, because at 5.73 um their poly put about 60 fF on DP and 225 fF on DN in high gain.
+The common-source stage runs at 5.8 mA and 85 mS, 4.2 times the common gate's 20.4 mS, rather than the three times of the first plan, because its noise sets most of the noise figure (design note "LNA noise figure above its rows"). The load ratio follows the balance, not the gm ratio: the common-source load is 24 units of 12 kohm in parallel (500 ohm) against 8 units (1.5 kohm), a ratio of 3.0, because the coupling capacitor passes 96% of X to the common-source gate, the body term adds to the common-gate gm, and the two cascodes lose differently. The low-gain shunts have their own ratio, 32 units against 8, because in low gain they swamp the parts of each load that do not scale. They are 2.85 um wide, because at 5.73 um their poly put about 60 fF on DP and 225 fF on DN in high gain.
 
 ## Drain level
 
@@ -12,7 +12,7 @@ VREF is a divider of VDD, so the drains sit at 0.97 V at 1.62 V, 1.07 V at 1.8 V
 
 ## Phase trims
 
-Two MIM capacitors with their bottom plates on VSS trim the output phase: 745 fF on the common-source cascode node, which flattens the phase error over the band, and 58 fF on DN, which centres it. The MIM reads 11% low at ff_hot and 11.5% high at ss_cold, so the two are centred between those corners. The phase error then spans -2.84 to 2.89 deg over the corners, the band and both modes. Any change to a stage's current or to a drain's capacitance moves it, so such a change is followed by a retrim (design note "LNA output balance over the corners").
+Two MIM capacitors with their bottom plates on VSS trim the output phase: 680 fF on the common-source cascode node, which flattens the phase error over the band, and 77 fF on DN, which centres it. The MIM reads 11% low at ff_hot and 11.5% high at ss_cold, so the two are centred between those corners. The phase error then spans -2.77 to 2.94 deg over the corners, the band and both modes. Any change to a stage's current or to a drain's capacitance moves it, so such a change is followed by a retrim (design note "LNA output balance over the corners").
 
 ## Low gain
 
@@ -22,15 +22,15 @@ The series MIM holds each drain's DC in both modes: the drains move by less than
 
 | Block | Current |
 |---|---|
-| Common gate | 1.23 mA |
+| Common gate | 1.24 mA |
 | Common source | 5.79 mA |
 | Followers | 2 x 1.28 mA |
 | Bias, loops and reference | 0.30 mA |
-| Total, from the supply | 9.88 mA |
+| Total, from the supply | 9.89 mA |
 
 | Stage, 433.92 MHz, tt | Gain |
 |---|---|
-| X over half the source voltage | -0.4 dB |
-| Drains, differential, over X | 30.8 dB |
+| X over half the source voltage | -0.3 dB |
+| Drains, differential, over X | 30.6 dB |
 | Followers into the down-converter's input | -2.5 dB |
 | Total, OUTP - OUTN over half the source voltage | 27.9 dB |

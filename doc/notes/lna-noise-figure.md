@@ -1,21 +1,21 @@
 # LNA noise figure above its rows
 
-The LNA's noise figure in high gain, worst of 300 to 930 MHz, is 3.49 dB at tt, 2.60 dB at ss_cold and 4.30 dB at ff_hot, against 3 dB at tt and 3.5 dB at every corner. At 433.92 MHz it is 3.14, 2.35 and 3.88 dB. The worst point is 930 MHz at every corner. Both rows stand in `signoff/pending`.
+The LNA's noise figure in high gain, worst of 300 to 930 MHz, is 3.43 dB at tt, 2.55 dB at ss_cold and 4.23 dB at ff_hot, against 3 dB at tt and 3.5 dB at every corner. At 433.92 MHz it is 3.07, 2.29 and 3.79 dB. The worst point is 930 MHz at every corner. Both rows stand in `signoff/pending`.
 
-**Cause.** The common-source device sets most of the excess noise, because the kit's model gives NMOS a drain noise of 1.5 to 2.1 times 4kT gm in moderate inversion (low and regular Vt, L 0.15 to 0.5 um). At 85 mS its part of F - 1 is 0.48. The bias resistor at the common-gate source adds 50 / 334 ohm, and because its conductance takes part of the match, the common-gate noise no longer cancels completely. At ff_hot every device runs at 358 K against the 290 K source and the transconductances are about 10% lower, which adds 0.75 to 0.85 dB.
+**Cause.** The common-source device sets most of the excess noise, because the kit's model gives NMOS a drain noise of 1.5 to 2.1 times 4kT gm in moderate inversion (low and regular Vt, L 0.15 to 0.5 um). At 85 mS its part of F - 1 is 0.46. The bias resistor at the common-gate source adds 50 / 373 ohm, and because its conductance takes part of the match, the common-gate noise no longer cancels completely. At ff_hot every device runs at 358 K against the 290 K source and the transconductances are about 10% lower, which adds 0.75 to 0.85 dB.
 
 | Source at tt | Share at 433.92 MHz | Share at 930 MHz |
 |---|---|---|
-| 50 ohm source | 49.4% | 45.6% |
-| Common-source device M2 | 23.6% | 21.3% |
-| Bias resistor RB | 7.9% | 7.1% |
-| Source MP1 and its resistor RD1 | 6.8% | 7.0% |
+| 50 ohm source | 50.2% | 46.3% |
+| Common-source device M2 | 23.3% | 21.0% |
+| Bias resistor RB | 7.2% | 6.5% |
+| Source MP1 and its resistor RD1 | 6.9% | 7.1% |
 | Common-gate device M1 and its cascode, residue | 4.5% | 8.0% |
 | Load RL1 | 2.3% | 2.3% |
 | Source MP2, RD2, load RL2 | 2.8% | 2.7% |
-| Followers, sinks, cascode M3 and the rest | 2.8% | 6.0% |
+| Followers, sinks, cascode M3 and the rest | 2.8% | 6.1% |
 
-Between 433.92 and 930 MHz the drains' poles take 5.6 dB off the gain, so the followers' noise counts for more, and the input and drain capacitances detune the cancellation of M1. Every lever at the input meets the match: S11 at 930 MHz is set by the capacitance at X, and at ff_hot it has 0.77 dB left. A larger or denser common-source device, or a PMOS beside it, adds capacitance there, and the supply row leaves 0.12 mA.
+Between 433.92 and 930 MHz the drains' poles take 5.6 dB off the gain, so the followers' noise counts for more, and the input and drain capacitances detune the cancellation of M1. Every lever at the input meets the match: S11 at 930 MHz is set by the capacitance at X, and at ff_hot it has 0.61 dB left. A larger or denser common-source device, or a PMOS beside it, adds capacitance there, and the supply row leaves 0.11 mA.
 
 **Attempts.** Each gives the worst of the band (and 433.92 MHz) at tt, then ff_hot, with the supply current at tt.
 
@@ -37,6 +37,7 @@ Between 433.92 and 930 MHz the drains' poles take 5.6 dB off the gain, so the fo
 | 14 | Attempt 11 on attempt 12, load 25 units, low-gain shunt 32 units | 3.48 (3.09) dB | 4.28 (3.81) dB | 9.09 mA | amplitude -0.60 dB at ss_cold, phase error -3.8 deg at ff_hot and 3.7 deg in low gain; not kept |
 | 15 | Follower feed 22 uA (17 uA before), trims retrimmed | 3.56 (3.22) dB | 4.37 (3.95) dB | 9.64 mA | kept; 0.4 dB more gain, and the phase error spreads less over the corners |
 | 16 | Common-source replica feed 60 uA, low-gain shunt 31 units, trims retrimmed | 3.53 (3.19) dB | 4.33 (3.92) dB | 9.88 mA | kept |
-| 17 | 200 ohm under each PMOS source, trims retrimmed | 3.49 (3.14) dB | 4.30 (3.88) dB | 9.88 mA | kept, every other row met; 250 ohm gave 3.46 dB, but the loop lost its reach at ss_cold and DP sagged 15 mV there |
+| 17 | 200 ohm under each PMOS source, trims retrimmed | 3.49 (3.14) dB | 4.30 (3.88) dB | 9.88 mA | kept; 250 ohm gave 3.46 dB, but the loop lost its reach at ss_cold and DP sagged 15 mV there |
+| 18 | RB 373 ohm (334 before), its replica and the common-gate cascode bias scaled with it, load 24 units, low-gain shunt 32 units, trims retrimmed | 3.43 (3.07) dB | 4.23 (3.79) dB | 9.89 mA | kept, every other row met; the cascode feed keeps 80 mV above Vdsat at ss_cold, and the amplitude and phase rows keep 0.04 dB and 0.06 deg |
 
-The cascode that attempt 6 needed for S11 (design note "LNA input conductance in high gain") costs the common-gate device its drain headroom, so RB could not grow without taking the bias devices to 41 mV above Vdsat at ss_cold and moving the balance over the corners (attempts 11 and 14). A PMOS half of the common source (attempts 7 and 8) took 0.2 to 0.4 dB off at no extra current, but its gate capacitance and the larger Miller factor of M2, whose cascode now carried less current, cost 1 to 1.5 dB of S11 at 930 MHz, which the row does not have. Each change to a stage's current or to a drain's capacitance moves the output phase error, which now spreads 5.7 deg over the corners and the band against 6 deg allowed, so every kept step was retrimmed with the two MIM trims. A common-source current large enough for 3 dB at tt across the band, near 8 mA, does not fit the 10 mA row. The receiver's noise estimate should therefore use the figures of attempt 17. The narrower shunts and the larger follower feed also raised the high-gain gain at 433.92 MHz at ff_hot from 25.80 to 26.75 dB, still 1.15 dB short of the 27.9 dB that the receiver's 7.5 dB needs there.
+The cascode that attempt 6 needed for S11 (design note "LNA input conductance in high gain") costs the common-gate device its drain headroom, so RB could grow only to 373 ohm (attempt 18). At 11% more the bias devices were 41 mV above Vdsat at ss_cold and the balance moved apart over the corners (attempts 11 and 14). A PMOS half of the common source (attempts 7 and 8) took 0.2 to 0.4 dB off at no extra current, but its gate capacitance and the larger Miller factor of M2, whose cascode now carried less current, cost 1 to 1.5 dB of S11 at 930 MHz, which the row does not have. Each change to a stage's current or to a drain's capacitance moves the output phase error, which now spreads 5.7 deg over the corners and the band against 6 deg allowed, so every kept step was retrimmed with the two MIM trims. A common-source current large enough for 3 dB at tt across the band, near 8 mA, does not fit the 10 mA row. The receiver's noise estimate should therefore use the figures of attempt 18. The narrower shunts and the larger follower feed also raised the high-gain gain at 433.92 MHz at ff_hot from 25.80 to 26.71 dB, still 1.19 dB short of the 27.9 dB that the receiver's 7.5 dB needs there.
