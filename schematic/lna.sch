@@ -63,11 +63,11 @@ C {lab_pin.sym} 1080 -280 0 1 {name=l8 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 1040 -250 0 0 {name=l9 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 1080 -220 0 1 {name=l10 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1080 -250 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {1.23 mA, 20.4 mS with its body term: with
+T {1.24 mA, 20.4 mS with its body term: with
 RB it matches 50 ohm in low gain, and the
 cascode takes it to about 18 mS in high gain.
 5 um fingers near the density of M2, so the
-two gm track over the corners. 0.13 V above
+two gm track over the corners. 0.11 V above
 Vdsat at ss, 1.62 V, -40 C} 1040 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -250 0 0 {name=M1C
 W=120
@@ -1230,7 +1230,7 @@ C {lab_pin.sym} 3160 3830 0 1 {name=l266 sig_type=std_logic lab=VC1}
 C {lab_pin.sym} 3120 3800 0 0 {name=l267 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 3160 3770 0 1 {name=l268 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3160 3800 0 1 {name=l269 sig_type=std_logic lab=VDD}
-T {57 uA; 0.12 V above Vdsat at
+T {57 uA; 80 mV above Vdsat at
 ss, 1.62 V, -40 C} 3120 3850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 3800 0 0 {name=MPG2
 W=240
