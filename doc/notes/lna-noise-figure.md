@@ -31,7 +31,7 @@ Between 433.92 and 930 MHz the drains' poles take 5.6 dB off the gain, so the fo
 | 8 | The same PMOS at 160 um, load 32 units, 300 fF trim | 3.44 (2.98) dB | not run | 9.28 mA | S11 -9.97 dB at tt, -1.05 dB and -8.5 deg; not kept |
 | 9 | 300 ohm under each PMOS source | 3.57 (3.14) dB | not run | 9.07 mA | margin of the sources above Vdsat 134 mV at tt (244 before), phase error 2.6 deg at tt; not kept |
 | 10 | Common-source replica feed 72 uA, current density of M2 up 26% | 3.43 (3.05) dB, before a retrim | not run | 10.53 mA | over the 10 mA row; not kept |
-| 11 | RB 400 ohm, its replica and the common-gate cascode bias scaled with it | 3.55 (3.12) dB | 4.35 (3.84) dB | 9.09 mA | S11 -10.60 dB at ff_hot, amplitude -0.59 to -0.89 dB, least margin of the bias devices, sources and sinks above Vdsat 41 mV at ss_cold; not kept |
+| 11 | RB 414 ohm, its replica and the common-gate cascode bias scaled with it | 3.55 (3.12) dB | 4.35 (3.84) dB | 9.09 mA | S11 -10.60 dB at ff_hot, amplitude -0.59 to -0.89 dB, least margin of the bias devices, sources and sinks above Vdsat 41 mV at ss_cold; not kept |
 | 12 | Low-gain shunt resistors 2.85 um wide (5.73 um before), whose poly put about 60 fF on DP and 225 fF on DN in high gain; trims retrimmed | 3.60 (3.23) dB | 4.43 (3.98) dB | 9.07 mA | kept; at 1.41 um 3.58 (3.23) dB, but no trim tried kept the phase error within 3 deg at every corner |
 | 13 | Common-source replica feed 62.5 uA on attempt 12, low-gain shunt 31 units | 3.52 (3.16) dB, before a retrim | 4.33 (3.90) dB | 9.56 mA | no trim tried kept the phase error within 3 deg at every corner; not kept |
 | 14 | Attempt 11 on attempt 12, load 25 units, low-gain shunt 32 units | 3.48 (3.09) dB | 4.28 (3.81) dB | 9.09 mA | amplitude -0.60 dB at ss_cold, phase error -3.8 deg at ff_hot and 3.7 deg in low gain; not kept |
