@@ -33,17 +33,18 @@ T {CIN bottom plate,
 10 fF a unit} 0 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 -250 0 0 {name=RB
 W=5.73
-L=4.61
+L=5.29
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 540 -280 0 0 {name=l5 sig_type=std_logic lab=X}
 C {lab_pin.sym} 540 -220 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -250 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {334 ohm holds X at 0.41 V with 1.23 mA.
-It adds 50/334 to F and 3.0 mS to the
-match. More would lift VC1 past what its
-feed can reach at ss, 1.62 V} 520 -200 0 0 0.2 0.2 {}
+T {373 ohm holds X at 0.46 V with 1.24 mA.
+It adds 50/373 to F and 2.7 mS to the match.
+More would lift VC1 past what its feed can
+reach at ss, 1.62 V: MPC1 keeps 80 mV above
+Vdsat there, and 41 mV with RB 11% larger} 520 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 -250 0 0 {name=M1
 W=120
 L=0.15
@@ -62,11 +63,11 @@ C {lab_pin.sym} 1080 -280 0 1 {name=l8 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 1040 -250 0 0 {name=l9 sig_type=std_logic lab=VG1}
 C {lab_pin.sym} 1080 -220 0 1 {name=l10 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1080 -250 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {1.23 mA, 20.4 mS with its body term: with
+T {1.24 mA, 20.4 mS with its body term: with
 RB it matches 50 ohm in low gain, and the
 cascode takes it to about 18 mS in high gain.
 5 um fingers near the density of M2, so the
-two gm track over the corners. 0.13 V above
+two gm track over the corners. 0.11 V above
 Vdsat at ss, 1.62 V, -40 C} 1040 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 -250 0 0 {name=M1C
 W=120
@@ -139,7 +140,7 @@ T {One finger of M1 over 24 times RB,
 so 57 uA here puts 1.23 mA in M1} -520 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 20 200 0 0 {name=RBR
 W=5.73
-L=134.95
+L=151.3
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -187,14 +188,14 @@ C {lab_pin.sym} 1080 200 0 1 {name=l36 sig_type=std_logic lab=C1R}
 T {One finger of M1C, deep n-well} 1040 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1580 200 0 0 {name=RC1R
 W=1.41
-L=47.28
+L=49.77
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1580 170 0 0 {name=l37 sig_type=std_logic lab=C1R}
 C {lab_pin.sym} 1580 230 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {C1 near 0.64 V, 0.22 V across M1
+T {C1 near 0.67 V, 0.2 V across M1
 at tt; it scales with RB over the corners} 1560 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MC6
 W=10
@@ -258,9 +259,9 @@ C {lab_pin.sym} 1080 620 0 1 {name=l51 sig_type=std_logic lab=C}
 C {lab_pin.sym} 1040 650 0 0 {name=l52 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 1080 680 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1080 650 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {5.55 mA, 83 mS: 4.1 times the common gate.
-Its channel noise is the largest share of F
-(gamma near 1.6 in this model), so it takes
+T {5.8 mA, about 86 mS: 4.2 times the common
+gate. Its channel noise is the largest share
+of F (gamma near 1.6 in this model), so it takes
 the current the budget leaves. 0.9 pF at X} 1040 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 650 0 0 {name=M3
 W=400
@@ -424,24 +425,26 @@ W=0.69
 L=24.42
 model=res_high_po
 spiceprefix=X
-mult=23}
+mult=24}
 C {lab_pin.sym} 20 1520 0 0 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 1580 0 0 {name=l90 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 0 1550 0 0 {name=l91 sig_type=std_logic lab=VSS}
-T {23 units, 522 ohm: the ratio that balances
-the outputs with M2 at 4.1 times the gm and
+T {24 units, 500 ohm: the ratio that balances
+the outputs with M2 at 4.2 times the gm and
 the cascode losses of both paths} 0 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 1550 0 0 {name=RD1
 W=5.73
-L=1.58
+L=2.47
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 540 1520 0 0 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 1580 0 0 {name=l93 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 520 1550 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {150 ohm degenerates MP1: 0.1 to 0.2 dB
-off the noise figure at tt} 520 1600 0 0 0.2 0.2 {}
+T {200 ohm degenerates MP1: 0.04 dB less
+noise figure at tt than 150 ohm. At 250 ohm
+the loop lost its reach at ss_cold and DP
+sagged 15 mV below its level at 150 ohm} 520 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 1550 0 0 {name=MP1
 W=80
 L=0.5
@@ -463,10 +466,10 @@ C {lab_pin.sym} 1080 1550 0 1 {name=l98 sig_type=std_logic lab=VDD}
 T {Carries 0.75 mA that RL1 cannot at 1.07 V.
 Low Vt, so VPG1 stays within the error
 amplifier's swing at ss, 1.62 V, -40 C,
-where it keeps 0.22 V above Vdsat} 1040 1600 0 0 0.2 0.2 {}
+where it keeps more than 0.1 V above Vdsat} 1040 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1580 1550 0 0 {name=RD2
 W=5.73
-L=1.58
+L=2.47
 model=res_high_po
 spiceprefix=X
 mult=6}
@@ -492,8 +495,8 @@ C {lab_pin.sym} 2120 1580 0 1 {name=l102 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 2080 1550 0 0 {name=l103 sig_type=std_logic lab=VPG2}
 C {lab_pin.sym} 2120 1520 0 1 {name=l104 sig_type=std_logic lab=SP2}
 C {lab_pin.sym} 2120 1550 0 1 {name=l105 sig_type=std_logic lab=VDD}
-T {6 x MP1 for 4.2 mA; 0.24 V above
-Vdsat at ss, 1.62 V, -40 C} 2080 1600 0 0 0.2 0.2 {}
+T {6 x MP1 for 4.2 mA; more than 0.1 V
+above Vdsat at ss, 1.62 V, -40 C} 2080 1600 0 0 0.2 0.2 {}
 C {capa.sym} 2620 1550 0 0 {name=CWP
 m=1
 value=20f
@@ -510,10 +513,10 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 3140 1520 0 0 {name=l108 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3140 1580 0 0 {name=l109 sig_type=std_logic lab=VSS}
 T {wire} 3120 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1550 0 0 {name=CTN model=cap_mim_m3_1 W=5.34 L=5.34 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 1550 0 0 {name=CTN model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3660 1520 0 0 {name=l110 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 3660 1580 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {57 fF MIM, bottom plate on VSS. Centres
+T {77 fF MIM, bottom plate on VSS. Centres
 the phase error between ff_hot, where the
 MIM reads 11% low, and ss_cold} 3640 1600 0 0 0.2 0.2 {}
 T {Followers} -700 1850 0 0 0.4 0.4 {}
@@ -536,8 +539,9 @@ C {lab_pin.sym} -520 2000 0 0 {name=l113 sig_type=std_logic lab=DP}
 C {lab_pin.sym} -480 2030 0 1 {name=l114 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} -480 2000 0 1 {name=l115 sig_type=std_logic lab=OUTP}
 T {Deep n-well, body on source: 0.6 dB more
-gain than with the body on VSS. 1.0 mA,
-16 mS, 61 ohm out into the filter} -520 2050 0 0 0.2 0.2 {}
+gain than with the body on VSS. A 22 uA feed
+rather than 17 uA: 0.4 dB more gain, less
+noise at 930 MHz and a flatter phase error} -520 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 2000 0 0 {name=MF2
 W=96
 L=0.15
@@ -593,9 +597,9 @@ C {lab_pin.sym} 1600 1970 0 1 {name=l124 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1560 2000 0 0 {name=l125 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1600 2030 0 1 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1600 2000 0 1 {name=l127 sig_type=std_logic lab=VSS}
-T {1.0 mA in 2 um fingers; 0.16 V above
-Vdsat at ss, 1.62 V, -40 C with the
-source at 0.26 V} 1560 2050 0 0 0.2 0.2 {}
+T {60 times MSR, in 2 um fingers; 0.12 V
+above Vdsat at ss, 1.62 V, -40 C with
+the source at 0.23 V} 1560 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2000 0 0 {name=MS2
 W=240
 L=0.5
@@ -633,7 +637,7 @@ C {lab_pin.sym} 2640 1970 0 1 {name=l132 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 2600 2000 0 0 {name=l133 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 2640 2030 0 1 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 2000 0 1 {name=l135 sig_type=std_logic lab=VSS}
-T {two sink fingers at 17 uA} 2600 2050 0 0 0.2 0.2 {}
+T {two sink fingers at 22 uA} 2600 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3140 2000 0 0 {name=MC4
 W=10
 L=4
@@ -671,8 +675,8 @@ C {lab_pin.sym} 4180 2030 0 0 {name=l143 sig_type=std_logic lab=VSS}
 T {wire} 4160 2050 0 0 0.2 0.2 {}
 T {Low gain} -700 2300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -500 2450 0 0 {name=RSH1
-W=5.73
-L=10.21
+W=2.85
+L=4.55
 model=res_high_po
 spiceprefix=X
 mult=8}
@@ -680,7 +684,10 @@ C {lab_pin.sym} -500 2420 0 0 {name=l144 sig_type=std_logic lab=DP}
 C {lab_pin.sym} -500 2480 0 0 {name=l145 sig_type=std_logic lab=T1}
 C {lab_pin.sym} -520 2450 0 0 {name=l146 sig_type=std_logic lab=VSS}
 T {80 ohm as 8 units: with CS1 it lowers
-the load for 18 dB less gain at 434 MHz} -520 2500 0 0 0.2 0.2 {}
+the load for 18 dB less gain at 434 MHz.
+2.85 um wide: half the poly capacitance of
+5.73 um, which put about 60 fF on DP, for
+1.1 dB more gain at 930 MHz} -520 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 20 2450 0 0 {name=CS1 model=cap_mim_m3_1 W=24.85 L=24.85 MF=6 spiceprefix=X}
 C {lab_pin.sym} 20 2420 0 0 {name=l147 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 20 2480 0 0 {name=l148 sig_type=std_logic lab=B1}
@@ -716,17 +723,18 @@ C {lab_pin.sym} 1080 2450 0 1 {name=l154 sig_type=std_logic lab=VSS}
 T {At VSS, so its gate has all of VDD;
 21 ohm on, in series with RSH1} 1040 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1580 2450 0 0 {name=RSH2
-W=5.73
-L=10.21
+W=2.85
+L=4.55
 model=res_high_po
 spiceprefix=X
-mult=30}
+mult=32}
 C {lab_pin.sym} 1580 2420 0 0 {name=l155 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1580 2480 0 0 {name=l156 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1560 2450 0 0 {name=l157 sig_type=std_logic lab=VSS}
-T {30 units: the low-gain ratio, 3.75, is
+T {32 units: the low-gain ratio, 4.0, is
 set apart from the load ratio, because
-the shunts swamp what does not scale} 1560 2500 0 0 0.2 0.2 {}
+the shunts swamp what does not scale.
+2.85 um wide, as RSH1} 1560 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 2450 0 0 {name=CS2 model=cap_mim_m3_1 W=24.85 L=24.85 MF=22 spiceprefix=X}
 C {lab_pin.sym} 2100 2420 0 0 {name=l158 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 2100 2480 0 0 {name=l159 sig_type=std_logic lab=B2}
@@ -1222,12 +1230,12 @@ C {lab_pin.sym} 3160 3830 0 1 {name=l266 sig_type=std_logic lab=VC1}
 C {lab_pin.sym} 3120 3800 0 0 {name=l267 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 3160 3770 0 1 {name=l268 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3160 3800 0 1 {name=l269 sig_type=std_logic lab=VDD}
-T {57 uA; 0.12 V above Vdsat at
+T {57 uA; 80 mV above Vdsat at
 ss, 1.62 V, -40 C} 3120 3850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3660 3800 0 0 {name=MPG2
-W=230
+W=240
 L=2
-nf=23
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1242,7 +1250,8 @@ C {lab_pin.sym} 3680 3830 0 1 {name=l270 sig_type=std_logic lab=VG2}
 C {lab_pin.sym} 3640 3800 0 0 {name=l271 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 3680 3770 0 1 {name=l272 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3680 3800 0 1 {name=l273 sig_type=std_logic lab=VDD}
-T {57 uA} 3640 3850 0 0 0.2 0.2 {}
+T {60 uA: 24 fingers of MPB, for the
+current density of M2} 3640 3850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4180 3800 0 0 {name=MPC
 W=230
 L=2
@@ -1263,9 +1272,9 @@ C {lab_pin.sym} 4200 3770 0 1 {name=l276 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4200 3800 0 1 {name=l277 sig_type=std_logic lab=VDD}
 T {57 uA} 4160 3850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4700 3800 0 0 {name=MPF
-W=70
+W=90
 L=2
-nf=7
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1280,4 +1289,4 @@ C {lab_pin.sym} 4720 3830 0 1 {name=l278 sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 4680 3800 0 0 {name=l279 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 4720 3770 0 1 {name=l280 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4720 3800 0 1 {name=l281 sig_type=std_logic lab=VDD}
-T {17 uA} 4680 3850 0 0 0.2 0.2 {}
+T {22 uA} 4680 3850 0 0 0.2 0.2 {}
