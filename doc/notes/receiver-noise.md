@@ -6,9 +6,24 @@ F = N_RF / (4kT 50 h^2) + N_amp / (2 c^2 4kT 50 h^2)
 
 where N_RF is the RF side's output noise, N_amp the amplifier's own output noise and c the conversion from the follower outputs to the IF output. The bench runs the RF side twice, with the LO at 433.92 MHz (`nf_db`, which the row `receiver_nf` judges) and at 915 MHz (`nf_915_db`). A second .noise at each frequency, read across the LNA's outputs, gives the LNA's own figure in place (`nf_lna_db`), and `lna_share_pct` is its part of the receiver's excess noise, 100 (F_LNA - 1) / (F - 1). `lna_gain_db` is the gain from half the source's open-circuit voltage to the LNA's outputs, loaded by the down-converter.
 
+## Figures with the LNA
+
+The receiver_noise bench at the three corners, with the LNA of `schematic/lna.sch` in front, the filter extracted and every other cell from its schematic:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| `nf_db`, LO 433.92 MHz | 5.68 dB | 4.63 dB | 7.16 dB |
+| `nf_915_db`, LO 915 MHz | 8.71 dB | 6.97 dB | 11.06 dB |
+| `nf_rf_db` | 4.91 dB | 4.25 dB | 5.73 dB |
+| `nf_lna_db`, at the corner's temperature | 3.00 dB | 2.70 dB | 3.28 dB |
+| `lna_share_pct` | 36.8% | 45.3% | 26.9% |
+| `lna_gain_db` (915 MHz) | 27.8 dB (22.4 dB) | 28.6 dB (23.0 dB) | 26.7 dB (21.5 dB) |
+
+The row's 7.5 dB holds at every corner, with 0.34 dB to spare at ff_hot, and the 6 dB goal at tt is met. With the LO at 915 MHz the LNA's gain is 5.4 dB lower, because its drains' poles sit below 1 GHz, and the estimate rises to 8.7 dB at tt and 11.1 dB at ff_hot, which no row judges. `nf_lna_db` refers the source to the corner's temperature, as the receiver's figure does; the LNA's own rows refer it to 290 K, which gives 3.07, 2.29 and 3.79 dB at 433.92 MHz.
+
 ## Figures with a stand-in for the LNA
 
-The real LNA was not available. These figures come from an ideal stand-in: a 50 ohm resistive match to VSS, a noiseless gain of 28 dB from the input to the open-circuit differential output, 50 ohm in series with each output, and the outputs at 0.6 V. The antenna port was 50 ohm with 250 fF at the input. The filter is extracted and every other cell is simulated from its schematic.
+Before the LNA existed, the bench ran with an ideal stand-in: a 50 ohm resistive match to VSS, a noiseless gain of 28 dB from the input to the open-circuit differential output, 50 ohm in series with each output, and the outputs at 0.6 V. The antenna port was 50 ohm with 250 fF at the input. The filter is extracted and every other cell is simulated from its schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -36,4 +51,4 @@ The kept design's down-converter figure at ff_hot is the README's, and every oth
 
 ## Operating point at ss_cold
 
-At ss_cold each of the bench's nine analyses reaches its operating point only through ngspice's transient fallback, as the noise bench's five do at that corner. The stand-in is linear, so the cause is the down-converter's (design note "Operating point found only by the transient fallback at -40 C").
+With the stand-in, each of the bench's nine analyses at ss_cold reached its operating point only through ngspice's transient fallback, as the noise bench's five did at that corner. The keepers in the amplifiers' first stage removed that (design note "Operating point found only by the transient fallback at -40 C"), and with the LNA no analysis of the bench needs it at any corner.
