@@ -1,16 +1,16 @@
 # Arnquad
 
-Arnquad is a double-quadrature down-converter IP for the sub-GHz receiver of a wireless microcontroller, on SKY130. It takes differential RF at 300 to 930 MHz from the receiver's LNA and delivers a complex low-IF output, I + jQ, with image rejection that holds without trim over corners and mismatch. An RC polyphase filter turns the RF into four phases, source followers buffer them into a sixteen-switch passive mixer driven by a 25% four-phase LO, and two fully differential transimpedance amplifiers sum the mixer's currents. Because both the RF and the LO are in quadrature, their phase errors multiply rather than add. The polyphase filter and the switch core are drawn in Magic, and every bench of the whole circuit simulates their extraction.
+Arnquad is a double-quadrature down-converter IP for the sub-GHz receiver of a wireless microcontroller, on SKY130, with a wideband LNA in front of it. The LNA takes single-ended RF at 300 to 930 MHz from a 50 ohm antenna match and drives the down-converter differentially. The down-converter delivers a complex low-IF output, I + jQ, with image rejection that holds without trim over corners and mismatch. An RC polyphase filter turns the RF into four phases, source followers buffer them into a sixteen-switch passive mixer driven by a 25% four-phase LO, and two fully differential transimpedance amplifiers sum the mixer's currents. Because both the RF and the LO are in quadrature, their phase errors multiply rather than add. The LNA is a noise-cancelling balun, a leaf of its own with its own configuration. The polyphase filter and the switch core are drawn in Magic, and every bench of the whole circuit simulates their extraction.
 
 ```
-             ppf (drawn)        4 x sf_buffer      mixer_core (drawn)  2 x tia
-RFP --||--+------------------+-- SF --||-- m0 ---+---------------+--> ota/cmfb/tia_fb --> IP, IN
-          | 4 RC stages      |-- SF --||-- m90 --| 16 nfet       |
-RFN --||--+ poles 1210, 695, |-- SF --||-- m180 -| switches      |--> ota/cmfb/tia_fb --> QP, QN
-   10 pF    400, 230 MHz     +-- SF --||-- m270 -+---------------+
-                                                    ^ p0 p90 p180 p270
-LO0, LO90, LO180, LO270 ---------- 4 x lo_driver ---+
-IREF 10 uA ----------------------- bias ------------- VB, VBN, VBP, VBPC, VBNC, VCM 0.45 V
+            lna                      ppf (drawn)        4 x sf_buffer      mixer_core (drawn)  2 x tia
+RFIN --||--+-- CG ----- SF -- RFP --||--+------------------+-- SF --||-- m0 ---+---------------+--> ota/cmfb/tia_fb --> IP, IN
+   37 pF   |                            | 4 RC stages      |-- SF --||-- m90 --| 16 nfet       |
+           +-- CS ----- SF -- RFN --||--+ poles 1210, 695, |-- SF --||-- m180 -| switches      |--> ota/cmfb/tia_fb --> QP, QN
+HG ----------- gain mode          10 pF   400, 230 MHz     +-- SF --||-- m270 -+---------------+
+IREF_LNA 10 uA - LNA bias                                                          ^ p0 p90 p180 p270
+LO0, LO90, LO180, LO270 ------------------------------------------- 4 x lo_driver ---+
+IREF 10 uA -------------------------------------------------------- bias ------------- VB, VBN, VBP, VBPC, VBNC, VCM 0.45 V
 ```
 
 ## Results
