@@ -352,6 +352,21 @@ the followers' degenerated sinks and the project's noise budget:
        worst (ff_hot, 85 C).
      - ``noise`` and ``stability`` at every corner (project noise rows, locked phase_margin row,
        68.2 degrees at its worst in the CI run at commit ead8413)
+
+The fourth round reviewed the design after the noise work by rerunning CI on a clean clone and reading
+the run folders, then the plan for the LNA by reading and hand calculation. Its findings on the
+signed-off design and on the LNA are covered as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 6 24 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 28
      - Operating points at -40 C come only from the transient fallback (fourth round, finding 28)
      - 21 of the CI's runs (stability at tt and ss_cold at -40 C, nine irr and five psrr samples at
@@ -367,3 +382,87 @@ the followers' degenerated sinks and the project's noise budget:
      - Every run of CI rendered with a lone ``op`` in place of each transient, 26 of 77 falling back
        before and none after. ``startup`` both runs at every corner at -40 and 85 C, none stuck, 6.35 us
        at worst
+   * - 29
+     - CI fails on a machine without matplotlib (fourth round, finding 27)
+     - ``.ci/run`` installed pytest and NumPy only, and ``test_summary_writes_the_page`` imports
+       matplotlib for the linearity plot. On a machine without it, 92 tests passed and 1 failed, and
+       ``make test`` exited 2 before any configuration was signed off.
+     - high
+     - ``.ci/run`` installs matplotlib beside pytest and NumPy, every package that a test, bench or
+       generator imports.
+     - ``.ci/run`` on a clean clone in a fresh virtual environment with an empty HOME, on a machine
+       whose own Python has no matplotlib
+   * - 30
+     - LNA load resistors that carry the DC leave no headroom (third round, finding 23)
+     - At 1.62 V a gain of about 16 a side drops about 1.07 V across each load, so the drains sit
+       near 0.6 V, below what a follower and its sink need; an uncascoded common-source stage puts
+       1.7 to 3.3 pF on the input; a gain step moves both drains by 0.9 V.
+     - high
+     - PMOS sources carry most of each stage's current under a common-mode loop for each drain,
+       which holds it at 0.6 VDD (0.97 V at 1.62 V); the common-source stage is cascoded, and so is
+       the common-gate stage for the match; the input coupling capacitor is 37 pF.
+     - ``lna_ac`` at every corner in both modes (project row lna_s11, -10.6 dB at its worst,
+       ff_hot in high gain); ``lna_step`` (lna_step_dc, under 0.1 mV at every corner)
+   * - 31
+     - The LNA's rows can each pass while the receiver row fails (third round, finding 24)
+     - An LNA at its limits (3.5 dB, 24 dB loaded) with a 23 dB down-converter gives 8.4 dB against
+       7.5 dB, and the IF filter's input resistors add about 0.8 dB that no row counts.
+     - medium
+     - The LNA's gain row is set by the receiver's need at its weakest corner (25.4 dB), and the
+       bench prints the need at each corner beside the gain (stretch row lna_gain_receiver); the
+       receiver row judges the chain itself. The IF filter's noise joins the receiver's estimate
+       when the filter is built.
+     - ``receiver_noise`` at every corner (project row receiver_nf, 7.5 dB): 5.68, 4.63 and 7.16 dB
+       at tt, ss_cold and ff_hot; ``lna_ac`` (lna_gain_receiver, 1.2 dB short at ff_hot, in
+       ``signoff/pending``)
+   * - 32
+     - A signal at three times the LO reaches the wanted IF with 34 dB of rejection (third round,
+       finding 26)
+     - With the LO at 300 MHz, a tone at 904 MHz appears at +4 MHz 34.1 dB below the wanted tone on
+       the down-converter alone.
+     - medium
+     - Measured on the receiver and held by a stretch row of 60 dB. The LNA's band shape lifts it to
+       39.1 dB. A fixed low-band response would cost the high band, where 904 MHz is wanted, so the
+       rest needs a switched low-band response or a mixer that rejects the third harmonic (design
+       note "Third-harmonic response of the receiver").
+     - ``receiver_h3`` at tt (stretch row receiver_h3, in ``signoff/pending``)
+   * - 33
+     - The LNA's gain leaves out the followers and most of the drain capacitance (fourth round,
+       finding 29)
+     - With the body at VSS the followers give about -2 dB, and the common-gate node carries about
+       300 fF, so the gain at 930 MHz is bounded near 27 dB before the follower and the receiver reads
+       10 to 11 dB there.
+     - high
+     - Followers in deep n-well with the body on the source; the gain is budgeted and judged at the
+       followers' outputs into the down-converter's input (the extracted filter with a follower's
+       gate on each output), at 433.92 MHz, and printed at 300 and 930 MHz.
+     - ``lna_ac`` at every corner (project row lna_gain, 25.4 dB): 27.9, 28.7 and 26.7 dB at tt,
+       ss_cold and ff_hot, 22.2 dB at 930 MHz at tt; ``receiver_noise`` prints the receiver at 915 MHz
+       (8.7 dB at tt, 11.1 dB at ff_hot, judged by no row)
+   * - 34
+     - The followers cut off before a high-gain IIP3 of -10 dBm (fourth round, finding 30)
+     - Into the filter's input at -20 dBm and 28 dB of gain each follower must deliver 2.2 to 2.9 mA
+       peak against about 1.2 mA of bias.
+     - high
+     - The intercept row is judged in low gain, where strong signals are met, and printed in high
+       gain with each follower's least current.
+     - ``lna_iip3`` (project row lna_iip3, -10 dBm in low gain at tt): -3.9 dBm
+   * - 35
+     - The gain step moves the drains by 0.4 to 0.8 V (fourth round, finding 31)
+     - The load resistors carry most of the common-gate stage's current, so lowering them for low
+       gain would need several milliamps more, the sources would cut off, and the drains would rise.
+     - high
+     - Each low-gain shunt resistor connects through a series MIM capacitor and an NMOS switch to
+       VSS, so the drains' DC does not move with the mode.
+     - ``lna_step`` at every corner (project rows lna_step, 18.1 to 18.5 dB, and lna_step_dc, under
+       0.1 mV). The transient of high to low to high gain with the LO running was not run
+   * - 36
+     - The LNA's balance rule ignores the cascode node (fourth round, finding 33)
+     - The cascoded common-source path has one more node, whose pole costs 3.3 to 6.5 degrees at
+       930 MHz against a 3 degree row.
+     - medium
+     - The paths are balanced with the cascode node counted: a MIM capacitor on the common-source
+       cascode node and a small one on its drain trim the phase, and the load ratio is set by the
+       measured balance (design note "LNA output balance over the corners").
+     - ``lna_ac`` at every corner in both modes (project rows lna_balance, -0.46 dB at its worst,
+       and lna_balance_phase, 2.94 degrees at its worst, both at ss_cold)
