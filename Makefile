@@ -15,7 +15,7 @@ PYTHON_EXE ?= python3
 # xschem wants a writable ~/.xschem, and CI runs with an empty HOME
 XSCHEM := HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout extracted pictures datasheet irr linearity crossed pytest signoff test clean
+.PHONY: all netlist layout extracted pictures datasheet irr linearity harmonic crossed pytest signoff test clean
 
 all: netlist
 
@@ -91,6 +91,10 @@ linearity: netlist layout
 	  --corners=$(LINEARITY_CORNERS) --compression-levels=$(LINEARITY_LEVELS) --intercept-levels=$(LINEARITY_TWO_TONE) \
 	  --command "make linearity" --command "$(LINEARITY_COMPRESSION)" --command "$(LINEARITY_INTERCEPT)" || status=1; \
 	exit $$status
+
+# The receiver's third-harmonic response at tt, outside CI (no row names the bench), with its record
+harmonic: netlist layout
+	python3 tools/datasheet.py runs harmonic
 
 # Each block's shortest bench at the crossed corners, once, outside CI
 crossed: netlist layout

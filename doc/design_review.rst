@@ -421,11 +421,12 @@ signed-off design and on the LNA are covered as follows:
      - With the LO at 300 MHz, a tone at 904 MHz appears at +4 MHz 34.1 dB below the wanted tone on
        the down-converter alone.
      - medium
-     - Measured on the receiver and held by a stretch row of 60 dB. The LNA's band shape lifts it to
+     - Measured on the receiver against a goal of 60 dB. The LNA's band shape lifts it to
        39.1 dB. A fixed low-band response would cost the high band, where 904 MHz is wanted, so the
        rest needs a switched low-band response or a mixer that rejects the third harmonic (design
        note "Third-harmonic response of the receiver").
-     - ``receiver_h3`` at tt (stretch row receiver_h3, in ``signoff/pending``)
+     - ``receiver_h3`` at tt by ``make harmonic``, outside CI for its two CPU minutes (the goal is in
+       ``signoff/pending``)
    * - 33
      - The LNA's gain leaves out the followers and most of the drain capacitance (fourth round,
        finding 29)

@@ -58,7 +58,6 @@ TITLES = {
     "receiver_nf": "Receiver noise figure, LNA and down-converter, an estimate",
     "receiver_irr": "Receiver image rejection, LNA and down-converter",
     "receiver_irr_floor_margin": "Receiver image-rejection floor less the figure",
-    "receiver_h3": "Receiver third-harmonic response, LO at 300 MHz",
     "lna_s11": "LNA input match S11, 300 to 930 MHz",
     "lna_nf": "LNA noise figure, high gain, 300 to 930 MHz, at tt",
     "lna_nf_corners": "LNA noise figure, high gain, 300 to 930 MHz",
@@ -90,6 +89,7 @@ COMMANDS = {
             "--at flo=300e6,433.92e6,930e6 -j 2 --out build/signoff/datasheet-band",
     "lo_load": "signoff sim signoff/arnquad.toml lo_drive --corner tt,ss_cold,ff_hot --at flo=915e6 "
                "--out build/signoff/datasheet-lo",
+    "harmonic": "signoff sim signoff/arnquad.toml receiver_h3 --corner tt --out build/signoff/datasheet-harmonic",
     "model": "make model",
 }
 RECORD = "record.json"
@@ -1139,7 +1139,7 @@ def lna_section(run, curves, config, plot_link):
     return text
 
 
-def receiver_section(run, config):
+def receiver_section(run, harmonic_run, config):
     text = ("The receiver's noise figure is an estimate, as the down-converter's is: the noise bench's RF side fed "
             "from the LNA in high gain and a 50 ohm antenna source, combined with the amplifier's noise at 4 MHz, "
             "referred to the 50 ohm source at the corner's temperature. Image rejection and the third-harmonic "
@@ -1159,6 +1159,20 @@ def receiver_section(run, config):
     text += table(["Corner", "NF, LO 433.92 MHz", "NF, LO 915 MHz", "LNA alone, 433.92 MHz", "LNA gain, 433.92 MHz",
                    "LNA's share of the excess noise"], lines)
     text += f"\n\nFrom run {run.label}."
+    irr_values = [value for value in run.values if value.row == "receiver_irr"]
+    if irr_values:
+        printed = printed_at(run, "receiver_irr", irr_values[0].folder, ["irr_db", "floor_margin_db"])
+        text += (f" The chain's image rejection at tt is {printed['irr_db']:.1f} dB, {printed['floor_margin_db']:.1f} dB "
+                 "below the floor of its own projection.")
+    if not harmonic_run.ran:
+        return text + f" Not run: the third-harmonic response, run {harmonic_run.label} (`{rel(harmonic_run.folder)}`)."
+    folders = sorted((harmonic_run.folder / "spec" / "receiver_h3").iterdir())
+    if not folders:
+        raise InputError(f"{harmonic_run.folder}/spec/receiver_h3: no runs")
+    printed = printed_at(harmonic_run, "receiver_h3", folders[0].name, ["h3_db", "h3_floor_margin_db"])
+    text += (f" With the LO at 300 MHz a tone at 904 MHz reaches +4 MHz {printed['h3_db']:.1f} dB below the wanted tone "
+             f"at 304 MHz (run {harmonic_run.label}, {folders[0].name}, its floor {printed['h3_floor_margin_db']:.1f} dB "
+             "further down), against a goal of 60 dB that no row gates.")
     return text
 
 
@@ -1372,6 +1386,10 @@ def write_datasheet(arguments, argv):
         if run.ran:
             run.command = sim_command(run, configs["arnquad"])
         band_runs.append(run)
+    harmonic_run = load_run(next(letters), "receiver's third-harmonic response at tt", arguments.harmonic,
+                            default_command(arguments.harmonic), False)
+    if harmonic_run.ran:
+        harmonic_run.command = COMMANDS["harmonic"]
     lo_run = load_run(next(letters), "LO drive at 915 MHz, for the LO pins' load", arguments.lo,
                       default_command(arguments.lo), False, configs["arnquad"])
     if lo_run.ran:
@@ -1475,7 +1493,7 @@ def write_datasheet(arguments, argv):
     add(lna_section(runs["lna"], lna_curves, configs["lna"], link(plots / "lna_band.png")) + "\n")
 
     add("## Receiver\n")
-    add(receiver_section(runs["arnquad"], configs["arnquad"]) + "\n")
+    add(receiver_section(runs["arnquad"], harmonic_run, configs["arnquad"]) + "\n")
 
     add("## Image rejection\n")
     add("### Model\n")
@@ -1542,7 +1560,7 @@ def write_datasheet(arguments, argv):
     add("## Runs\n")
     command = "python3 tools/datasheet.py" + "".join(f" {word}" for word in argv)
     add(f"This page was written by `{command}`, which `make datasheet` runs, from these runs.\n")
-    add(runs_table([*runs.values(), *schematic_runs, conversion_run, *band_runs, lo_run], Path(arguments.model), model,
+    add(runs_table([*runs.values(), *schematic_runs, conversion_run, *band_runs, lo_run, harmonic_run], Path(arguments.model), model,
                    head_commit(), {row.name: row for row in every_row}) + "\n")
     add(f"Each simulation's command, commit and exit status come from the record (`{RECORD}`) that `make datasheet-runs` "
         "writes beside it. A folder without a record shows only the benches and corners that it holds, and its "
@@ -1607,6 +1625,7 @@ def main(argv=None):
     parser.add_argument("--conversion", default="build/signoff/datasheet-conversion", help="out folder with conversion runs")
     parser.add_argument("--irr", action="append", help="out folder of irr runs across the band (repeat for more)")
     parser.add_argument("--lo", default="build/signoff/datasheet-lo", help="out folder of the lo_drive runs at 915 MHz")
+    parser.add_argument("--harmonic", default="build/signoff/datasheet-harmonic", help="out folder of the receiver_h3 run")
     parser.add_argument("--model", default="doc/model", help="folder with band.csv, draws.csv and summary.md")
     parser.add_argument("--output", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/datasheet")

@@ -4,7 +4,7 @@ The 25% four-phase LO has a strong third harmonic, and the down-converter transl
 
 ## Bench
 
-The receiver_h3 bench runs the whole receiver at tt without mismatch: a 50 ohm antenna source through `rf_antenna` into the LNA in high gain, the LNA's outputs into the down-converter, the LO at 300 MHz. It runs the wanted tone at 304 MHz and then the tone at 904 MHz, each at -50 dBm available (receiver_irr's level), and projects I + jQ onto +4 MHz over 0.5 us after 0.1 us of settling. `python -m arnquad.harmonic` prints `h3_db`, how far the second run's output at +4 MHz sits below the first's, with the floor of the same projection. The stretch row `receiver_h3` asks for 60 dB and gates nothing.
+The receiver_h3 bench runs the whole receiver at tt without mismatch: a 50 ohm antenna source through `rf_antenna` into the LNA in high gain, the LNA's outputs into the down-converter, the LO at 300 MHz. It runs the wanted tone at 304 MHz and then the tone at 904 MHz, each at -50 dBm available (receiver_irr's level), and projects I + jQ onto +4 MHz over 0.5 us after 0.1 us of settling. `python -m arnquad.harmonic` prints `h3_db`, how far the second run's output at +4 MHz sits below the first's, with the floor of the same projection. No row judges it, because CI's CPU budget has no room for its two transients; `make harmonic` runs it at tt with a record, the datasheet shows it, and the goal of 60 dB stands in `signoff/pending`.
 
 ## Measured with the LNA
 
