@@ -151,6 +151,8 @@ PYTHONPATH=python python3 -m arnquad.model polyphase --r 200 320 510 820 --c 0.6
 
 `make linearity` sweeps the linearity bench at tt and ss_cold with `-j 2` (28 whole-circuit transients, about 30 CPU minutes) and writes `doc/linearity/`. Its summary refuses a missing or failed run and any product less than 15 dB above the projection's floor.
 
+`make harmonic` runs the receiver's third-harmonic response at tt (two whole-chain transients, about 2 CPU minutes) into `build/signoff/datasheet-harmonic`, with its record, because no row of CI judges it.
+
 `make datasheet-runs` makes the simulations that the datasheet reads beside the whole sign-off runs, each in its default folder under `build/signoff/` with a `record.json` that holds its commit, whether the tree was clean, its exact command and its exit status. `make datasheet` then writes `doc/datasheet.md` and its plots from the runs that it names (it needs matplotlib).
 
 ## Ports
@@ -167,6 +169,18 @@ Each LO pin is the gate of its driver's first inverter, about 170 fF of switched
 
 The wanted tone at LO + 4 MHz appears at +4 MHz in I + jQ, and the image at LO - 4 MHz at -4 MHz.
 
+The LNA (`lna`) is a cell of its own, which you place in front of RFP and RFN:
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | As the down-converter's |
+| RFIN | input | Single-ended RF from a 50 ohm antenna match, 300 to 930 MHz, AC-coupled on chip through 37 pF |
+| OUTP, OUTN | output | Differential RF into RFP and RFN; OUTP is in phase with RFIN at low frequency |
+| IREF | input | 10 uA reference current into the pin, its own |
+| HG | input | Gain mode: high gain at VDD, about 18 dB less at VSS |
+
+The LNA's benches drive RFIN from 50 ohm through an estimate of the pad and the kit's ESD diode pair (`rf_antenna` in `benches/instruments.spice`, about 240 fF), but the cell itself carries no ESD protection.
+
 ## Design
 
 The leaf cells are xschem schematics in `schematic/`, each with the reason for every size beside the device. The amplifier (`netlist/tia.spice`) and the top cell (`netlist/arnquad.spice`) are hand-written SPICE above them. The top cell also holds the estimated wiring between the cells (`arnquad_wiring`), equal for each phase: 10 fF on each filter output, 20 fF on each follower-to-switch net, 30 fF on each LO phase and 20 fF on each amplifier input. The drawn cells carry only their own wiring, from extraction.
@@ -181,6 +195,7 @@ The leaf cells are xschem schematics in `schematic/`, each with the reason for e
 | cmfb | 2 x 50 kohm sense with 0.3 pF across each, degenerated lvt error pair that drives a quarter-load replica whose gate is CMC, so it can move the whole load current |
 | tia_fb | 2 kohm and 4.0 pF feedback on each side, 20 pF shunt on each input |
 | bias | Mirrors from IREF, VB from a copy of the follower, VBN from a degenerated 1:50 copy of the follower sink, VCM from a divider at VDD / 4 decoupled by 40 pF |
+| lna | Noise-cancelling balun: 37 pF input coupling, cascoded common-gate stage of about 20 mS at 1.24 mA over 373 ohm to VSS for the match, cascoded common-source stage of about 86 mS at 5.8 mA sensing the same node through 20 pF; loads of 1.5 kohm and 500 ohm to VDD beside PMOS sources, each drain held at 0.6 VDD by its own slow common-mode loop; a deep n-well follower with its body on its source on each drain; in low gain a resistor, a MIM capacitor and an NMOS switch to VSS on each drain; balance trims of 680 and 77 fF (MIM) on the common-source side |
 
 The benches in `benches/` are plain ngspice decks that load each block with its next stage: the RF comes from a 100 ohm differential source at -40 dBm, the LO from four 25% pulse trains with 60 ps edges through 50 ohm (LO90 and LO270 a further 2 degrees late), VDD through 1 ohm, and each output pair carries 1 pF to VSS on each side and 20 kohm across. The waveforms go to the extractors in `python/arnquad/`, which are product code with their tests in `tests/`.
 
@@ -198,7 +213,13 @@ The benches in `benches/` are plain ngspice decks that load each block with its 
 | linearity | arnquad | Whole circuit, LO at 433.92 MHz, one tone at LO + 4 MHz or two at LO + 4 and LO + 5 MHz, swept by `make linearity` outside CI | gain_db, out_mv, the tones and third-order products |
 | receiver_noise | arnquad | The noise bench's two .noise runs with the LNA in high gain in front, fed from 50 ohm through `rf_antenna`, LO at 433.92 and 915 MHz, referred to the 50 ohm source | nf_db (an estimate), nf_rf_db, nf_lna_db, lna_share_pct (the LNA's part of the excess noise), lna_gain_db, nf_915_db, nf_lna_915_db, lna_gain_915_db |
 | receiver_irr | arnquad | Whole receiver, LNA in high gain, LO at 433.92 MHz, wanted then image tone at -50 dBm from 50 ohm, 0.5 us window after 0.1 us | as irr |
-| receiver_h3 | arnquad | Whole receiver, LNA in high gain, LO at 300 MHz, the wanted tone at 304 MHz then a tone at 904 MHz, read at +4 MHz | h3_db, h3_floor_db, h3_floor_margin_db |
+| receiver_h3 | arnquad | Whole receiver, LNA in high gain, LO at 300 MHz, the wanted tone at 304 MHz then a tone at 904 MHz, read at +4 MHz, run by `make harmonic` outside CI | h3_db, h3_floor_db, h3_floor_margin_db |
+| lna_ac | lna | LNA from `rf_antenna` into the down-converter's input (the extracted filter with a follower's gate on each output), .ac over 300 to 930 MHz in either mode (`hg`) | s11_db, gain_db (433.92 MHz), gain_300_db, gain_930_db, bal_db, bal_phase_deg, gain_need_db, receiver_margin_db |
+| lna_noise | lna | The same in high gain, .noise over 300 to 930 MHz, a 50 ohm source at 290 K | nf_db (worst of band), nf_300_db, nf_434_db, nf_930_db |
+| lna_step | lna | .op and .ac in both modes | step_db, step_dc_mv (the drains' DC change), dp_v, dn_v, idd_ma (the larger mode), source_margin_mv |
+| lna_iip3 | lna | Two tones at 430 and 440 MHz into the down-converter's input, both modes, each follower's least current | iip3_dbm (low gain), iip3_hg_dbm, im3_420_dbc, im3_450_dbc, follower_min_lg_ma, follower_min_hg_ma |
+| lna_stability | lna | Each common-mode loop opened at its test source, both modes | each loop's margin and crossing, pm_deg (the worst) |
+| lna_startup | lna | A 1 us supply ramp | settle_us |
 | rejection | ppf | The extracted filter from the 100 ohm source, each output loaded by a follower's gate, .ac over 300 to 930 MHz | rejection_db |
 | ron | mixer_core | The extracted switch core with each phase held in turn, channel at VCM, wire resistance extracted | path_spread_pct, ron_max_ohm |
 
