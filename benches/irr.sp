@@ -27,10 +27,10 @@ xloadi ip in if_load
 xloadq qp qn if_load
 
 * KLU and a relative tolerance of 1e-3 (over the configuration's 1e-4) cut the time points by 39%
-* and moved the rejection by 0.2 dB at most. A truncation tolerance of 14 (trtol, default 7) cut
-* them by a further 8 to 10% and moved the rejection by 0.24 dB at most, with every floor still
-* 28 dB or more above its figure.
-.option klu reltol=1e-3 trtol=14
+* and moved the rejection by 0.2 dB at most. A truncation tolerance of 14 (trtol, default 7) was
+* tried and left out, because it moved the floor margin at tt by 0.36 dB and the floor at ff_hot
+* sample 2 by 0.32 dB.
+.option klu reltol=1e-3
 
 * A 40 ps ceiling on the step moved the typical figure by 0.08 dB and its floor not at all
 .tran 10p {settle+window} 0 40p

@@ -151,19 +151,21 @@ The worst ss_cold sample is that of the last CI run: irr sample 6 (the lowest re
 
 The copies at trtol 7 reproduce signoff: its irr run at tt gave the figures of the first row, and its conversion run at tt and 85 C those of the first conversion row, to every digit that it prints.
 
-A truncation tolerance of 14 removed 6 to 11% of the time points. The conversion bench keeps it, as `trtol=14` on its `.option` line. Every one of its eight tones moved by 0.005 dB or less at both points, and the bandwidth by 0.003 MHz. The psrr bench leaves it out, because the rejection moved by 0.43 dB at tt and by 2.0 dB at ss_cold sample 5, and the I channel at tt by 5.1 dB.
+A truncation tolerance of 14 removed 6 to 11% of the time points. Only the conversion bench keeps it, as `trtol=14` on its `.option` line. Every one of its eight tones moved by 0.005 dB or less at both points, and the bandwidth by 0.003 MHz. The irr bench leaves it out, because the floor margin at tt fell by 0.36 dB and the floor at ff_hot sample 2 by 0.32 dB, although every floor stayed at least 28 dB above its figure. The psrr bench leaves it out, because the rejection moved by 0.43 dB at tt and by 2.0 dB at ss_cold sample 5, and the I channel at tt by 5.1 dB. The model bench runs the irr deck for its whole circuit, so it has no truncation tolerance either.
 
-The irr bench was first left out too, because its floor margin at tt fell by 0.36 dB and the floor at ff_hot sample 2 by 0.32 dB. The rule for keeping the tolerance is that every figure stays within 0.3 dB and every floor row keeps its margin, and the floor rows' limits are 10 dB (irr) and 20 dB (model) against floors that stayed 28 dB or more above their figures, so the irr bench keeps it as well. It was measured again with the kept 42/1 lifts, on samples 1 and 2 at ss_cold and ff_hot through signoff (`signoff sim` on a copy of the configuration with a second irr bench whose deck adds `trtol=14`):
+The irr bench was later tried with `trtol=14` once more, because the rule for keeping it is that every figure stays within 0.3 dB and every floor row keeps its margin, and the floor rows' limits (10 dB for irr, 20 dB for the model) sat far below the floors measured above. With the kept 42/1 lifts it was run through signoff (a copy of the configuration with a second irr bench whose deck adds `trtol=14`) on samples 1 and 2 at ss_cold and ff_hot:
 
-| Point | irr_db, trtol 7 | trtol 14 | Change | Floor margin, trtol 7 | trtol 14 | Time points, trtol 7 | trtol 14 |
-|---|---|---|---|---|---|---|---|
-| ss_cold, sample 1 | 57.8599 | 57.6162 | -0.24 dB | 42.45 dB | 42.21 dB | 47,985 | 43,736 |
-| ss_cold, sample 2 | 66.8692 | 66.9255 | +0.06 dB | 34.22 dB | 34.68 dB | 47,985 | 43,736 |
-| ff_hot, sample 1 | 66.1416 | 65.9378 | -0.20 dB | 38.56 dB | 38.12 dB | 46,771 | 43,129 |
-| ff_hot, sample 2 | 61.0995 | 61.0147 | -0.08 dB | 45.55 dB | 45.41 dB | 46,771 | 43,129 |
+| Point | irr_db, trtol 7 | trtol 14 | Floor margin, trtol 7 | trtol 14 | Time points, trtol 7 | trtol 14 |
+|---|---|---|---|---|---|---|
+| ss_cold, sample 1 | 57.8599 | 57.6162 | 42.45 dB | 42.21 dB | 47,985 | 43,736 |
+| ss_cold, sample 2 | 66.8692 | 66.9255 | 34.22 dB | 34.68 dB | 47,985 | 43,736 |
+| ff_hot, sample 1 | 66.1416 | 65.9378 | 38.56 dB | 38.12 dB | 46,771 | 43,129 |
+| ff_hot, sample 2 | 61.0995 | 61.0147 | 45.55 dB | 45.41 dB | 46,771 | 43,129 |
 
-With the tt point above (+0.22 dB, floor margin 28.2 dB), no rejection moved by more than 0.24 dB and no floor came nearer than 28 dB. The model bench runs the irr deck for its whole circuit, so its whole-circuit floor takes the same tolerance, and its row holds that floor 20 dB away.
+Those four points passed the rule, but the model bench's whole-circuit run of tt sample 1, which is the irr deck, then read 57.66 dB with its floor at 73.80 dB, against 62.62 dB and 99.44 dB for the same sample at trtol 7. The model's own figure for that sample is 62.60 dB, so `model_agreement` read +4.94 dB, over its limit of 4 dB, and `model_floor_margin` 16.1 dB, under its 20 dB. A truncation error that is coherent with the IF tone appears at some points and not at others, so the irr bench keeps the default tolerance, and four points that pass are no evidence for the rest.
 
-The conversion bench took 12.4 CPU minutes in the CI run at commit ead8413 and irr 53.3, so 6 to 10% fewer points save about six CPU minutes of the 116 there. The truncation tolerance alone does not take CI under 110 CPU minutes with the receiver's benches added, so the `erf_abs` row of the model bench now runs its held .ac alone (`mixer = 0`), which leaves out about a hundred seconds of driver and mixer transients at each of three corners that the figure never read.
+A later measurement of CI's CPU must therefore come from the other levers. The `erf_abs` row of the model bench now runs its held .ac alone (`mixer = 0`), which leaves out about a hundred seconds of driver and mixer transients at each of three corners that the figure never read, and the receiver's third-harmonic response runs outside CI.
+
+The conversion bench took 12.4 CPU minutes in the CI run at commit ead8413, so 6 to 8% fewer points save about one CPU minute of the 116 there. The truncation tolerance alone does not take CI under 110 CPU minutes.
 
 With `trtol=14` on the conversion deck's `.option` line, signoff's own runs at tt, 85 C and at ss_cold, 85 C gave exactly the figures of the hand runs above. Over all twelve of its CI points the worst gain is 12.54 dB at ff_hot, 85 C (12.37 dB with the LO at 300 MHz and 11.57 dB at 930 MHz), and the least bandwidth 12.11 MHz at ss_cold, 85 C, against 12.5, 12.4, 11.6 dB and 12.1 MHz in the CI run at commit ead8413. With the lifts at 42/1 the twelve points gave 12.53, 12.37 and 11.56 dB and 12.13 MHz. At the seven points that also ran through signoff at trtol 7 with the 46/1 lifts (tt at -40 and 85 C, tt and ss_cold with the LO at 300 and 930 MHz, ss_cold at -40 C) the gain moved by 0.016 dB at most and the bandwidth by 0.007 MHz.
