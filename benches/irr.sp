@@ -27,9 +27,8 @@ xloadi ip in if_load
 xloadq qp qn if_load
 
 * KLU and a relative tolerance of 1e-3 (over the configuration's 1e-4) cut the time points by 39%
-* and moved the rejection by 0.2 dB at most. A truncation tolerance of 14 (trtol, default 7) was
-* tried and left out, because it moved the floor margin at tt by 0.36 dB and the floor at ff_hot
-* sample 2 by 0.32 dB.
+* and moved the rejection by 0.2 dB at most. Keep the default truncation tolerance: at 14 the floor
+* of tt sample 1 fell from 99.4 to 73.8 dB and its rejection moved by 5 dB.
 .option klu reltol=1e-3
 
 * A 40 ps ceiling on the step moved the typical figure by 0.08 dB and its floor not at all
