@@ -226,7 +226,7 @@ def test_band_curves_are_read_and_a_short_line_refused(tmp_path):
 
     short = tmp_path / "short.dat"
     short.write_text(" 3.0e+08 -1.26e+01  3.0e+08 \n")
-    with pytest.raises(datasheet.InputError, match="3 numbers, not 4"):
+    with pytest.raises(datasheet.InputError, match="3 columns where 4 were expected"):
         datasheet.read_curves(short, ["s11", "gain"])
-    with pytest.raises(datasheet.InputError, match="no such file"):
+    with pytest.raises(datasheet.InputError, match="no waveform file"):
         datasheet.read_curves(tmp_path / "missing.dat", ["nf"])

@@ -1029,26 +1029,13 @@ def lo_section(run, config):
 
 def read_curves(path, names):
     """A wrdata record of curves over frequency: the frequency, then each named curve."""
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    rows = []
-    for line_number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise InputError(f"{path}:{line_number}: not a line of numbers") from None
-        if len(values) != 2 * len(names):
-            raise InputError(f"{path}:{line_number}: {len(values)} numbers, not {2 * len(names)}")
-        rows.append(values)
-    if not rows:
-        raise InputError(f"{path}: no points")
-    curves = {"freq": [row[0] for row in rows]}
-    for index, name in enumerate(names):
-        curves[name] = [row[2 * index + 1] for row in rows]
-    return curves
+    from arnquad import records
+
+    try:
+        record = records.read_wrdata(path, names)
+    except records.RecordError as error:
+        raise InputError(str(error)) from None
+    return {"freq": list(record.time), **{name: list(record.columns[name]) for name in names}}
 
 
 def lna_band(run):
