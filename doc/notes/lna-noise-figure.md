@@ -39,5 +39,16 @@ Between 433.92 and 930 MHz the drains' poles take 5.6 dB off the gain, so the fo
 | 16 | Common-source replica feed 60 uA, low-gain shunt 31 units, trims retrimmed | 3.53 (3.19) dB | 4.33 (3.92) dB | 9.88 mA | kept |
 | 17 | 200 ohm under each PMOS source, trims retrimmed | 3.49 (3.14) dB | 4.30 (3.88) dB | 9.88 mA | kept; 250 ohm gave 3.46 dB, but the loop lost its reach at ss_cold and DP sagged 15 mV there |
 | 18 | RB 373 ohm (334 before), its replica and the common-gate cascode bias scaled with it, load 24 units, low-gain shunt 32 units, trims retrimmed | 3.43 (3.07) dB | 4.23 (3.79) dB | 9.89 mA | kept, every other row met; the cascode feed keeps 80 mV above Vdsat at ss_cold, and the amplitude and phase rows keep 0.04 dB and 0.06 deg |
+| 19 | Input coupling capacitor 24.7 pF (20 units, 37 pF before), its bottom plate 200 fF on RFIN | 3.45 (3.16) dB | 4.26 (3.90) dB | 9.89 mA | S11 -10.03 dB at ff_hot; not kept |
+| 20 | Common-source device 600 um with its replica 5.75 um, so that its current stays | 3.39 (3.01) dB, before a retrim | 4.26 (3.79) dB | 10.02 mA | S11 -10.00 dB at ff_hot, amplitude -1.19 dB in low gain at ss_cold; not kept |
+| 21 | Common-source device 600 um with the replica ratio kept, so 1.3 mA more, CC2 12.3 pF (10 units), load 27 units, 200 fF on DN and 880 fF on the cascode node | 3.30 (2.90) dB | 4.10 (3.64) dB | 11.21 mA | over the 10 mA row, S11 -10.26 dB at ff_hot, amplitude -1.73 dB in low gain before a shunt retrim, phase error -3.75 deg at ff_hot; with 1.8 pF on the cascode node and load 26 units 3.35 (2.92) dB and 7.7 deg in low gain; not kept |
+| 22 | CC2 12.3 pF (10 units, 16 before), with less bottom plate on the common-source gate | 3.44 (3.10) dB, before a retrim | 4.25 (3.83) dB | 9.89 mA | S11 -10.90 dB at ff_hot, 0.29 dB better, amplitude 0.41 dB at tt; not kept alone |
+| 23 | PMOS source MP2 240 um (480 before), less capacitance on DN | 3.35 (3.00) dB, before a retrim | 4.15 (3.73) dB | 9.89 mA | phase error -7.5 deg at ff_hot, least source margin 96 mV at tt; the common-source cascode at L 0.15 um instead gave 3.36 (3.03) dB and -7.2 deg; not kept |
+| 24 | Complementary common source in the netlist: a regular-Vt PMOS of 500 um at L 0.15 um under the source resistor, its gate coupled from X by 9.9 pF and biased by the loop through a resistor, its own PMOS cascode of 300 um onto DN with the gate from an ideal source 1.4 V below VDD, source resistor halved | 3.30 (2.91) dB, before a retrim | 3.99 (3.48) dB | 9.89 mA | S11 -9.20 dB at tt and -8.74 dB at ss_cold, amplitude -3.1 dB, margin of the PMOS 18 mV at tt; not kept |
+| 25 | Follower feed 30% lower (63 um) and common-source replica feed 12.5% higher (270 um) | 3.36 (2.99) dB, before a retrim | 4.17 (3.71) dB | 9.91 mA | amplitude -0.94 dB in low gain at ss_cold, phase error -8.0 deg at ff_hot; the follower feed alone gave 3.48 dB and the common-source feed alone 3.31 (2.97) dB at 10.61 mA; not kept |
+| 26 | Common-gate device and its cascode 132 um, RB 339 ohm, for 10% more common-gate gm | 3.46 (3.11) dB, before a retrim | 4.26 (3.83) dB | 9.97 mA | S11 unchanged at -10.62 dB, amplitude 0.80 dB in low gain at tt; not kept |
+| 27 | Attempts 23 and 25 together, the cascode at L 0.15 um, 200 fF on DN and load 26 units | 3.30 (2.92) dB, partly retrimmed | 4.12 (3.66) dB | 9.97 mA | phase error -13.5 deg at ff_hot, least source margin 45 mV; 3.25 (2.89) dB before the trims; not kept |
 
 The cascode that attempt 6 needed for S11 (design note "LNA input conductance in high gain") costs the common-gate device its drain headroom, so RB could grow only to 373 ohm (attempt 18). At 11% more the bias devices were 41 mV above Vdsat at ss_cold and the balance moved apart over the corners (attempts 11 and 14). A PMOS half of the common source (attempts 7 and 8) took 0.2 to 0.4 dB off at no extra current, but its gate capacitance and the larger Miller factor of M2, whose cascode now carried less current, cost 1 to 1.5 dB of S11 at 930 MHz, which the row does not have. Each change to a stage's current or to a drain's capacitance moves the output phase error, which now spreads 5.7 deg over the corners and the band against 6 deg allowed, so every kept step was retrimmed with the two MIM trims. A common-source current large enough for 3 dB at tt across the band, near 8 mA, does not fit the 10 mA row. The receiver's noise estimate should therefore use the figures of attempt 18. The narrower shunts and the larger follower feed also raised the high-gain gain at 433.92 MHz at ff_hot from 25.80 to 26.71 dB, still 1.19 dB short of the 27.9 dB that the receiver's 7.5 dB needs there.
+
+Attempts 19 to 27 looked for room at X and on DN at the same current. The common-source device copies the current density of its replica, so a wider device alone draws more current. At equal current, 600 um instead of 480 um takes 0.04 dB off and 0.6 dB off the S11 margin at ff_hot. A smaller input coupling capacitor frees bottom plate on RFIN, but S11 gets worse, not better. A smaller CC2 frees 0.29 dB of S11, which is the cheapest way found to pay for capacitance at X. Every change that makes DN faster (a smaller PMOS source, a shorter cascode, or more common-source gm with a smaller load) puts the common-source path ahead of the common-gate path at 930 MHz, and the trims that slow it again give back 0.05 to 0.12 dB. The trim on the cascode node also lags the common-source path in low gain, where the drains are fast, and at 1.8 pF the low-gain phase error reached 7.7 deg. A PMOS half of the common source that reuses the PMOS source's current (attempt 24) needs a regular-Vt device, because the kit's low-Vt PMOS starts at L 0.35 um, and its gate capacitance costs more S11 per dB of noise than a wider NMOS. Within the 10 mA and S11 rows the figures found stay near 3.3 dB at tt before the low-gain retrims, so the design of attempt 18 is kept.
