@@ -45,7 +45,7 @@ Between 433.92 and 930 MHz the drains' poles take 5.6 dB off the gain, so the fo
 | 22 | CC2 12.3 pF (10 units, 16 before), with less bottom plate on the common-source gate | 3.44 (3.10) dB, before a retrim | 4.25 (3.83) dB | 9.89 mA | S11 -10.90 dB at ff_hot, 0.29 dB better, amplitude 0.41 dB at tt; not kept alone |
 | 23 | PMOS source MP2 240 um (480 before), less capacitance on DN | 3.35 (3.00) dB, before a retrim | 4.15 (3.73) dB | 9.89 mA | phase error -7.5 deg at ff_hot, least source margin 96 mV at tt; the common-source cascode at L 0.15 um instead gave 3.36 (3.03) dB and -7.2 deg; not kept |
 | 24 | Complementary common source in the netlist: a regular-Vt PMOS of 500 um at L 0.15 um under the source resistor, its gate coupled from X by 9.9 pF and biased by the loop through a resistor, its own PMOS cascode of 300 um onto DN with the gate from an ideal source 1.4 V below VDD, source resistor halved | 3.30 (2.91) dB, before a retrim | 3.99 (3.48) dB | 9.89 mA | S11 -9.20 dB at tt and -8.74 dB at ss_cold, amplitude -3.1 dB, margin of the PMOS 18 mV at tt; not kept |
-| 25 | Follower feed 30% lower (63 um) and common-source replica feed 12.5% higher (270 um) | 3.36 (2.99) dB, before a retrim | 4.17 (3.71) dB | 9.91 mA | amplitude -0.94 dB in low gain at ss_cold, phase error -8.0 deg at ff_hot; the follower feed alone gave 3.48 dB and the common-source feed alone 3.31 (2.97) dB at 10.61 mA; not kept |
+| 25 | Follower feed 30% lower (63 um) and common-source replica feed 12.5% higher (270 um) | 3.36 (2.99) dB, before a retrim | 4.17 (3.71) dB | 9.91 mA | amplitude -0.94 dB in low gain at ss_cold, phase error -8.0 deg at ff_hot; the follower feed alone gave 3.48 dB and the common-source feed alone 3.31 (2.97) dB at 10.61 mA, and a follower feed halved (45 um) with the common-source feed at 290 um gave 3.35 (2.94) dB at 9.98 mA and -12.2 deg at ff_hot; not kept |
 | 26 | Common-gate device and its cascode 132 um, RB 339 ohm, for 10% more common-gate gm | 3.46 (3.11) dB, before a retrim | 4.26 (3.83) dB | 9.97 mA | S11 unchanged at -10.62 dB, amplitude 0.80 dB in low gain at tt; not kept |
 | 27 | Attempts 23 and 25 together, the cascode at L 0.15 um, 200 fF on DN and load 26 units | 3.30 (2.92) dB, partly retrimmed | 4.12 (3.66) dB | 9.97 mA | phase error -13.5 deg at ff_hot, least source margin 45 mV; 3.25 (2.89) dB before the trims; not kept |
 
