@@ -89,4 +89,16 @@ The benches that the keepers can move, before (the lifts alone) and after (the k
 
 Every figure holds its row's margin. The typical floor moved by 1.8 dB (it read 99.17 dB with the 46/1 lifts), because it is the level of the empty bins beside the tone, a numerical residue that moves by a dB or two with small changes to the circuit (design note "Cheaper whole-circuit transients"). Over the twelve conversion points the worst gain is 12.53 dB (ff_hot, 85 C), 12.37 dB with the LO at 300 MHz and 11.56 dB at 930 MHz, and the least bandwidth 12.13 MHz (ss_cold, 85 C).
 
-The keepers add two devices to each amplifier, and ngspice draws each device's mismatch in netlist order, so every device after them (the rest of the I amplifier, the Q amplifier and the bias cell) takes another draw in every mismatch sample. The mismatch rows are therefore new samples. irr sample 2 at ff_hot, which held the least floor margin in the CI run at commit ead8413 (77.2 dB, 22.3 dB from its floor), now reads 61.0 dB, 46.6 dB from its floor, and psrr sample 5 at ss_cold, the worst in that run (47.8 dB), now reads 54.6 dB.
+The keepers add two devices to each amplifier, and ngspice draws each device's mismatch in netlist order, so every device after them (the rest of the I amplifier, the Q amplifier and the bias cell) takes another draw in every mismatch sample. The mismatch rows are therefore new samples, and they were run whole on the kept design, through signoff at every corner with the rows' own samples (`signoff sim signoff/arnquad.toml irr psrr model -j 2`, 55 runs, none of which needed the fallback):
+
+| Row | CI run at commit ead8413 | Kept design |
+|---|---|---|
+| irr_mismatch, worst of 30 | 52.5 dB (ff_hot, sample 6) | 54.5 dB (ss_cold, sample 6) |
+| irr_floor_margin, worst of 30 | 22.3 dB (ff_hot, sample 2) | 21.7 dB (ss_cold, sample 10) |
+| output_offset, worst of 30 | 16.5 mV (tt, sample 5) | 14.9 mV (tt, sample 8) |
+| supply_rejection, worst of 15 | 47.8 dB (ss_cold, sample 5) | 51.2 dB (ss_cold, sample 4) |
+| model_agreement, 6 samples | +0.10 to +0.71 dB | -0.60 to +0.21 dB |
+| model_floor_margin, 6 samples | 22.3 dB (ff_hot, sample 2) | 32.1 dB (ss_cold, sample 2) |
+| erf_abs | 0.0054 (ss_cold) | 0.0054 (ss_cold) |
+
+irr sample 2 at ff_hot, which held the least floor margin in that CI run (77.2 dB, 22.3 dB from its floor), now reads 61.1 dB, 45.5 dB from its floor, and psrr sample 5 at ss_cold now reads 54.4 dB. The least irr floor margin fell by 0.6 dB on another draw, and every other row moved away from its limit.
