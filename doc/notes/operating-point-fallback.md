@@ -1,6 +1,6 @@
 # Operating point found only by the transient fallback at -40 C
 
-With the new amplifier first stage and the degenerated follower sinks together, ngspice's Newton iteration no longer found the operating point of some whole-circuit decks at -40 C. Gmin stepping and source stepping both failed, and ngspice fell back to a transient operating point, which signoff reports as a note. In the CI runs at commits ed13a6a and ead8413 this happened in stability at tt and ss_cold at -40 C (nine times a run, once for each .op and .ac), in nine of the ten irr samples and all five psrr samples at ss_cold, in the noise run at ss_cold, and in four of the conversion runs at -40 C or ss_cold. The model bench's own decks, which signoff does not read for the note, fell back too: every block deck of both samples and of the `erf_abs` run at ss_cold, and the switch deck with every switch open at tt.
+With the new amplifier first stage and the degenerated follower sinks together, ngspice's Newton iteration no longer found the operating point of some whole-circuit decks at -40 C. Gmin stepping and source stepping both failed, and ngspice fell back to a transient operating point, which signoff reports as a note. In the CI runs at commits ed13a6a and ead8413 this happened in stability at tt and ss_cold at -40 C (nine times a run, once for each .op and .ac), in nine of the ten irr samples and all five psrr samples at ss_cold, in the noise run at ss_cold, and in four of the conversion runs at -40 C or ss_cold. The model bench's own decks, which signoff does not read for the note, fell back too: every block deck of both samples at ss_cold and all but the eMIX deck of the `erf_abs` run there, and the switch deck with every switch open in two runs at tt.
 
 ## How it was counted
 
@@ -14,7 +14,7 @@ Every deck and point that CI runs was rendered by signoff from a copy of the con
 | stability | 6 | 2 (tt and ss_cold at -40 C) | 0 | 0 |
 | noise | 3 | 1 (ss_cold) | 0 | 0 |
 | startup, lo_drive, current | 10 | 0 | 0 | 0 |
-| model | 9 | 5 (ss_cold samples 1 and 2 and `erf_abs`, every block deck; tt sample 1 and `erf_abs`, switch deck) | 4 (switch deck: ss_cold samples 1 and 2 and `erf_abs`, tt sample 1) | 0 |
+| model | 9 | 5 (the block decks at ss_cold in samples 1 and 2 and `erf_abs`, and the switch deck at tt in sample 1 and `erf_abs`) | 4 (the switch deck at ss_cold in samples 1 and 2 and `erf_abs`, and at tt in sample 1) | 0 |
 | all | 77 | 26 | 4 | 0 |
 
 ## Cause
