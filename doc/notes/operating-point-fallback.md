@@ -1,6 +1,6 @@
 # Operating point found only by the transient fallback at -40 C
 
-With the new amplifier first stage and the degenerated follower sinks together, ngspice's Newton iteration no longer found the operating point of some whole-circuit decks at -40 C. Gmin stepping and source stepping both failed, and ngspice fell back to a transient operating point, which signoff reports as a note. In the CI runs at commits ed13a6a and ead8413 this happened in stability at tt and ss_cold at -40 C (nine times a run, once for each .op and .ac), in nine of the ten irr samples and all five psrr samples at ss_cold, in the noise run at ss_cold, and in four of the conversion runs at -40 C or ss_cold. The model bench's own decks, which signoff does not read for the note, fell back too: every block deck of both samples and of the `erf_abs` run at ss_cold, and the switch deck with every switch open at tt.
+With the new amplifier first stage and the degenerated follower sinks together, ngspice's Newton iteration no longer found the operating point of some whole-circuit decks at -40 C. Gmin stepping and source stepping both failed, and ngspice fell back to a transient operating point, which signoff reports as a note. In the CI runs at commits ed13a6a and ead8413 this happened in stability at tt and ss_cold at -40 C (nine times a run, once for each .op and .ac), in nine of the ten irr samples and all five psrr samples at ss_cold, in the noise run at ss_cold, and in four of the conversion runs at -40 C or ss_cold. The model bench's own decks, which signoff does not read for the note, fell back too: every block deck of both samples at ss_cold and all but the eMIX deck of the `erf_abs` run there, and the switch deck with every switch open in two runs at tt.
 
 ## How it was counted
 
@@ -14,7 +14,7 @@ Every deck and point that CI runs was rendered by signoff from a copy of the con
 | stability | 6 | 2 (tt and ss_cold at -40 C) | 0 | 0 |
 | noise | 3 | 1 (ss_cold) | 0 | 0 |
 | startup, lo_drive, current | 10 | 0 | 0 | 0 |
-| model | 9 | 5 (ss_cold samples 1 and 2 and `erf_abs`, every block deck; tt sample 1 and `erf_abs`, switch deck) | 4 (switch deck: ss_cold samples 1 and 2 and `erf_abs`, tt sample 1) | 0 |
+| model | 9 | 5 (the block decks at ss_cold in samples 1 and 2 and `erf_abs`, and the switch deck at tt in sample 1 and `erf_abs`) | 4 (the switch deck at ss_cold in samples 1 and 2 and `erf_abs`, and at tt in sample 1) | 0 |
 | all | 77 | 26 | 4 | 0 |
 
 ## Cause
@@ -89,4 +89,16 @@ The benches that the keepers can move, before (the lifts alone) and after (the k
 
 Every figure holds its row's margin. The typical floor moved by 1.8 dB (it read 99.17 dB with the 46/1 lifts), because it is the level of the empty bins beside the tone, a numerical residue that moves by a dB or two with small changes to the circuit (design note "Cheaper whole-circuit transients"). Over the twelve conversion points the worst gain is 12.53 dB (ff_hot, 85 C), 12.37 dB with the LO at 300 MHz and 11.56 dB at 930 MHz, and the least bandwidth 12.13 MHz (ss_cold, 85 C).
 
-The keepers add two devices to each amplifier, and ngspice draws each device's mismatch in netlist order, so every device after them (the rest of the I amplifier, the Q amplifier and the bias cell) takes another draw in every mismatch sample. The mismatch rows are therefore new samples. irr sample 2 at ff_hot, which held the least floor margin in the CI run at commit ead8413 (77.2 dB, 22.3 dB from its floor), now reads 61.0 dB, 46.6 dB from its floor, and psrr sample 5 at ss_cold, the worst in that run (47.8 dB), now reads 54.6 dB.
+The keepers add two devices to each amplifier, and ngspice draws each device's mismatch in netlist order, so every device after them (the rest of the I amplifier, the Q amplifier and the bias cell) takes another draw in every mismatch sample. The mismatch rows are therefore new samples, and they were run whole on the kept design, through signoff at every corner with the rows' own samples (`signoff sim signoff/arnquad.toml irr psrr model -j 2`, 55 runs, none of which needed the fallback):
+
+| Row | CI run at commit ead8413 | Kept design |
+|---|---|---|
+| irr_mismatch, worst of 30 | 52.5 dB (ff_hot, sample 6) | 54.5 dB (ss_cold, sample 6) |
+| irr_floor_margin, worst of 30 | 22.3 dB (ff_hot, sample 2) | 21.7 dB (ss_cold, sample 10) |
+| output_offset, worst of 30 | 16.5 mV (tt, sample 5) | 14.9 mV (tt, sample 8) |
+| supply_rejection, worst of 15 | 47.8 dB (ss_cold, sample 5) | 51.2 dB (ss_cold, sample 4) |
+| model_agreement, 6 samples | +0.10 to +0.71 dB | -0.60 to +0.21 dB |
+| model_floor_margin, 6 samples | 22.3 dB (ff_hot, sample 2) | 32.1 dB (ss_cold, sample 2) |
+| erf_abs | 0.0054 (ss_cold) | 0.0054 (ss_cold) |
+
+irr sample 2 at ff_hot, which held the least floor margin in that CI run (77.2 dB, 22.3 dB from its floor), now reads 61.1 dB, 45.5 dB from its floor, and psrr sample 5 at ss_cold now reads 54.4 dB. The least irr floor margin fell by 0.6 dB on another draw, and every other row moved away from its limit.
