@@ -15,34 +15,52 @@ IREF 10 uA -------------------------------------------------------- bias -------
 
 ## Results
 
-Every figure below comes from one whole run of `.ci/run` on a clean clone of commit ead8413, which ran `signoff run` on each configuration in `signoff/` and ended SIGNOFF PASS on all three. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only; the switch fingers merged after extraction) and every other cell from its schematic. "Model" is the Python model of I/Q errors, fed by block analyses of the same netlist. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
+Every figure below comes from one whole run of `.ci/run` on a clean clone of commit 040c4f2, in a fresh Python environment with an empty HOME, which ran `signoff run` on each configuration in `signoff/`. It ended SIGNOFF PASS on `arnquad`, `ppf` and `mixer_core`, and SIGNOFF OPEN on `lna`, whose only open items are the LNA's two noise rows, listed in `signoff/pending`. No run of it reached its operating point through ngspice's transient fallback. "Extracted core" means the whole circuit with the filter and the switch core extracted from their layouts (capacitance only; the switch fingers merged after extraction) and every other cell from its schematic. "Model" is the Python model of I/Q errors, fed by block analyses of the same netlist. Rows marked (project) are the project's own, beside the locked rows of the specification. Margin is the distance from the limit at the worst point.
 
 | Row | Limit | Worst | Where | Bench | Netlist | Margin | Status |
 |---|---|---|---|---|---|---|---|
-| Image rejection, typical, no mismatch | at least 45 dB | 70.6 dB (floor 99.7 dB) | tt | irr | extracted core | 25.6 dB | met, a lower bound |
-| Image rejection, worst of 10 mismatch samples at every corner | at least 35 dB | 52.5 dB | ff_hot, sample 6 | irr | extracted core | 17.5 dB | met |
+| Image rejection, typical, no mismatch | at least 45 dB | 70.5 dB (floor 101.6 dB) | tt | irr | extracted core | 25.5 dB | met, a lower bound |
+| Image rejection, worst of 10 mismatch samples at every corner | at least 35 dB | 54.5 dB | ss_cold, sample 6 | irr | extracted core | 19.5 dB | met |
 | Conversion gain at 4 MHz, LO 433.92 MHz | at least 6 dB | 12.5 dB | ff_hot, 85 C | conversion | extracted core | 6.5 dB | met |
 | Conversion gain, LO 300 MHz (project) | at least 6 dB | 12.4 dB | ff_hot | conversion | extracted core | 6.4 dB | met |
 | Conversion gain, LO 930 MHz (project) | at least 6 dB | 11.6 dB | ff_hot | conversion | extracted core | 5.6 dB | met |
 | IF bandwidth, -3 dB against 2 MHz | at least 8 MHz | 12.1 MHz | ss_cold, 85 C | conversion | extracted core | 4.1 MHz | met |
 | Phase margin, worst of four loops | at least 55 deg | 68.2 deg | ff_hot, 85 C | stability | extracted core | 13.2 deg | met |
-| Power-up settling, later of ramp and outputs at VDD | at most 10 us | 7.01 us | ss_cold, 85 C | startup | extracted core | 3.0 us | met |
-| Supply rejection at 1 MHz, worst of 5 mismatch samples at every corner | at least 40 dB | 47.8 dB | ss_cold, sample 5 | psrr | extracted core | 7.8 dB | met |
+| Power-up settling, later of ramp and outputs at VDD | at most 10 us | 6.36 us | ss_cold, 85 C | startup | extracted core | 3.6 us | met |
+| Supply rejection at 1 MHz, worst of 5 mismatch samples at every corner | at least 40 dB | 51.2 dB | ss_cold, sample 4 | psrr | extracted core | 11.2 dB | met |
 | Supply current, LO 915 MHz | at most 15 mA | 12.7 mA | tt | current | extracted core | 2.3 mA | met |
-| Model image rejection less the transistors', 2 mismatch samples at every corner | -4 to +4 dB | +0.71 dB (+0.10 to +0.71) | ss_cold, sample 2 | model | model and extracted core | 3.3 dB | met |
-| Output offset, worst of 10 mismatch samples at every corner (project) | at most 40 mV | 16.5 mV | tt, sample 5 | irr | extracted core | 23.5 mV | met |
-| Image-rejection floor less the figure, typical (project) | at least 10 dB | 29.2 dB | tt | irr | extracted core | 19.2 dB | met |
-| Image-rejection floor less the figure, 10 mismatch samples at every corner (project) | at least 10 dB | 22.3 dB | ff_hot, sample 2 | irr | extracted core | 12.3 dB | met |
-| Model and transistors below their floors, 2 mismatch samples at every corner (project) | at least 20 dB | 22.3 dB | ff_hot, sample 2 | model | model and extracted core | 2.3 dB | met |
-| Model RF quadrature error at the filter outputs, magnitude (project) | at most 0.02 | 0.0054 | ss_cold | model, block analyses | extracted filter | 0.0146 | met |
+| Model image rejection less the transistors', 2 mismatch samples at every corner | -4 to +4 dB | -0.60 dB (-0.60 to +0.21) | ss_cold, sample 2 | model | model and extracted core | 3.4 dB | met |
+| Output offset, worst of 10 mismatch samples at every corner (project) | at most 40 mV | 14.9 mV | tt, sample 8 | irr | extracted core | 25.1 mV | met |
+| Image-rejection floor less the figure, typical (project) | at least 10 dB | 31.1 dB | tt | irr | extracted core | 21.1 dB | met |
+| Image-rejection floor less the figure, 10 mismatch samples at every corner (project) | at least 10 dB | 21.7 dB | ss_cold, sample 10 | irr | extracted core | 11.7 dB | met |
+| Model and transistors below their floors, 2 mismatch samples at every corner (project) | at least 20 dB | 32.1 dB | ss_cold, sample 2 | model | model and extracted core | 12.1 dB | met |
+| Model RF quadrature error at the filter outputs, magnitude (project) | at most 0.02 | 0.0054 | ss_cold | model, held .ac | extracted filter | 0.0146 | met |
 | LO phase gap at each corner's switch threshold, LO 930 MHz (project) | at least 15 ps | 25.9 ps | ff_hot | lo_drive | extracted switch core | 10.9 ps | met |
 | Noise figure, double sideband at 4 MHz, an estimate, typical (project) | at most 24 dB | 22.9 dB | tt | noise | extracted filter | 1.1 dB | met |
 | Noise figure, double sideband at 4 MHz, an estimate, every corner (project) | at most 25 dB | 24.2 dB | ff_hot | noise | extracted filter | 0.8 dB | met |
 | Noise figure, double sideband at 4 MHz, an estimate (stretch) | at most 20 dB | 24.2 dB | ff_hot | noise | extracted filter | -4.2 dB | missed, gates nothing, pending |
+| Receiver noise figure, LNA and down-converter, an estimate, LO 433.92 MHz (project) | at most 7.5 dB | 7.16 dB (5.68 dB at tt) | ff_hot | receiver_noise | LNA and extracted filter | 0.34 dB | met |
+| Receiver image rejection, LNA and down-converter, no mismatch (project) | at least 45 dB | 68.8 dB (floor 85.1 dB) | tt | receiver_irr | LNA and extracted core | 23.8 dB | met, a lower bound |
+| Receiver image-rejection floor less the figure (project) | at least 10 dB | 16.3 dB | tt | receiver_irr | LNA and extracted core | 6.3 dB | met |
+| LNA S11, 300 to 930 MHz, both modes (project) | at most -10 dB | -10.61 dB | ff_hot, high gain | lna_ac | LNA, extracted filter as load | 0.61 dB | met |
+| LNA noise figure, high gain, worst of 300 to 930 MHz, typical (project) | at most 3 dB | 3.43 dB (3.07 dB at 433.92 MHz) | tt, 930 MHz | lna_noise | LNA, extracted filter as load | -0.43 dB | missed, pending |
+| LNA noise figure, high gain, worst of 300 to 930 MHz, every corner (project) | at most 3.5 dB | 4.23 dB | ff_hot, 930 MHz | lna_noise | LNA, extracted filter as load | -0.73 dB | missed, pending |
+| LNA gain into the down-converter, high gain, 433.92 MHz (project) | at least 25.4 dB | 26.7 dB (27.9 dB at tt) | ff_hot | lna_ac | LNA, extracted filter as load | 1.3 dB | met |
+| LNA gain less the receiver's need at the corner (stretch) | at least 0 dB | -1.19 dB | ff_hot | lna_ac | LNA, extracted filter as load | -1.19 dB | missed, gates nothing, pending |
+| LNA gain step between modes (project) | 16 to 20 dB | 18.5 dB (18.1 to 18.5) | tt | lna_step | LNA, extracted filter as load | 1.5 dB | met |
+| LNA drains' DC change between modes (project) | -20 to +20 mV | under 0.1 mV | every corner | lna_step | LNA | 20 mV | met |
+| LNA output amplitude balance, 300 to 930 MHz, both modes (project) | -0.5 to +0.5 dB | -0.46 dB | ss_cold, high gain | lna_ac | LNA, extracted filter as load | 0.04 dB | met |
+| LNA output phase balance, 300 to 930 MHz, both modes (project) | -3 to +3 deg | +2.94 deg | ss_cold, high gain | lna_ac | LNA, extracted filter as load | 0.06 deg | met |
+| LNA IIP3, low gain (project) | at least -10 dBm | -3.9 dBm (-16.5 dBm in high gain) | tt | lna_iip3 | LNA, extracted filter as load | 6.1 dB | met |
+| LNA common-mode loop phase margin, both loops and modes (project) | at least 55 deg | 75.2 deg | tt | lna_stability | LNA | 20.2 deg | met |
+| LNA power-up settling (project) | at most 10 us | 3.51 us | ss_cold | lna_startup | LNA | 6.5 us | met |
+| LNA supply current, the larger mode (project) | at most 10 mA | 9.89 mA | tt | lna_step | LNA | 0.11 mA | met |
 
-The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure. With the core extracted the typical rejection reads 70.6 dB. On the schematic it reads 94.1 dB, 8.0 dB below its own floor, so there it is no more than a lower bound and the project's floor row would miss (the datasheet's run of the schematics, which is not a sign-off). The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figure is an estimate from two .noise runs, because ngspice has no periodic noise analysis. It meets the project's budget of 24 dB at tt and 25 dB at every corner, and it missed its stretch limit after three recorded attempts and eight more (design note "Amplifier noise at 4 MHz"), so it stands in `signoff/pending` with the kept design's figures and its best recorded attempt.
+The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure: a truncation tolerance of 14 once took one sample's floor from 99.4 to 73.8 dB and was dropped (design note "Cheaper whole-circuit transients"). With the core extracted the typical rejection reads 70.5 dB. The datasheet's run of the schematics at commit 7f9ecf5, which is not a sign-off, read 94.1 dB there, 8.0 dB below its own floor, so on the schematic it is no more than a lower bound and the project's floor row would miss. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figures are estimates from .noise runs, because ngspice has no periodic noise analysis. The down-converter meets the project's budget of 24 dB at tt and 25 dB at every corner, and missed its stretch limit after three recorded attempts and eight more (design note "Amplifier noise at 4 MHz").
 
-The amplifier's first stage was rebuilt for noise, each follower's sink was degenerated and VCM was decoupled, which moved the rows against the CI run at commit 16b4da9 as follows. Better: the noise estimate (31.3 to 24.2 dB at its worst corner), image rejection with mismatch (46.5 to 52.5 dB), bandwidth (11.3 to 12.1 MHz), phase margin (61.9 to 68.2 degrees) and output offset (29.4 to 16.5 mV). Within 0.5 dB: supply rejection (48.2 to 47.8 dB), conversion gain at its worst corner (12.8 to 12.5 dB, and 12.7 to 12.4 dB and 11.8 to 11.6 dB at the band ends) and the model's agreement (+0.33 to +0.71 dB). Traded: the supply current rose from 10.7 to 12.7 mA, within the budget of 14 mA, for the pair's current, and the power-up settling rose from 0.92 to 7.01 us against its 10 us limit. The 40 pF on VCM, which keeps supply noise at 1 to 10 MHz off the common-mode nodes (31.5 dB below VDD at 1 MHz against 13.3 dB), makes VCM settle with a time constant near 1.5 us, and the startup bench now times every output against VCM's final value rather than against VCM as it moves, which had hidden that (design note "RF-side noise"). In that CI run several decks at -40 C, and at ss_cold, reached their operating point only through ngspice's transient fallback. A low-Vt keeper beside each lift, with the lifts trimmed to 42/1, and a junction gmin in the model's switch deck have since removed it from every run of CI (design note "Operating point found only by the transient fallback at -40 C").
+The receiver, the LNA in front of the down-converter, meets its 7.5 dB at every corner and the 6 dB goal at tt. The LNA itself misses its own noise rows: 3.43 dB at tt against 3 dB, worst at the band's top, after twenty-seven recorded attempts (design note "LNA noise figure above its rows"). Within the LNA's 10 mA and its S11 row no attempt reached 3 dB. The best, with the common-source stage at 7.8 mA, gave 3.07 dB for 11.7 mA. Both rows stand in `signoff/pending`. The LNA's balance and current rows hold with little margin (0.04 dB, 0.06 degrees and 0.11 mA).
+
+Against the CI run at commit ead8413 the down-converter changed in one place: a low-Vt keeper beside each first-stage lift, with the lifts trimmed from 50/1 to 42/1, which removed the transient operating point from every run of CI (design note "Operating point found only by the transient fallback at -40 C"). ngspice draws mismatch in netlist order, so the new devices give every mismatch sample a new draw: the worst image rejection moved from 52.5 to 54.5 dB, supply rejection from 47.8 to 51.2 dB, the output offset from 16.5 to 14.9 mV and the model's agreement from +0.10 to +0.71 dB to -0.60 to +0.21 dB. Without mismatch the figures moved by under 0.1 dB, and the power-up settled in 6.36 us against 7.01 us. The conversion bench now runs with a truncation tolerance of 14, which moved its figures by under 0.02 dB, and the model's `erf_abs` row runs the held .ac alone.
 
 ### Model
 
@@ -50,16 +68,16 @@ The model (`python/arnquad/model.py`) gives IRR = 4 / |eRF eLO / 2 + eMIX|^2 wit
 
 | Corner | Sample | Model | Transistors | Delta | Transistors' floor | Least floor margin | Product term share | Block CPU | Whole-circuit CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 59.14 dB | 59.04 dB | +0.10 dB | 100.9 dB | 39.0 dB | 3.9% | 120 s | 116 s |
-| tt | 2 | 69.84 dB | 69.25 dB | +0.59 dB | 96.6 dB | 27.3 dB | 8.1% | 108 s | 114 s |
-| ss_cold | 1 | 54.87 dB | 54.77 dB | +0.10 dB | 90.8 dB | 34.6 dB | 3.2% | 128 s | 106 s |
-| ss_cold | 2 | 64.27 dB | 63.57 dB | +0.71 dB | 93.9 dB | 27.0 dB | 7.1% | 128 s | 117 s |
-| ff_hot | 1 | 61.55 dB | 61.21 dB | +0.34 dB | 105.3 dB | 42.4 dB | 3.3% | 101 s | 108 s |
-| ff_hot | 2 | 77.74 dB | 77.23 dB | +0.51 dB | 99.5 dB | 22.3 dB | 35.7% | 103 s | 104 s |
+| tt | 1 | 62.60 dB | 62.62 dB | -0.02 dB | 99.4 dB | 33.4 dB | 6.0% | 96 s | 80 s |
+| tt | 2 | 62.82 dB | 62.61 dB | +0.21 dB | 96.3 dB | 33.7 dB | 3.6% | 106 s | 81 s |
+| ss_cold | 1 | 57.63 dB | 57.86 dB | -0.23 dB | 100.3 dB | 40.5 dB | 4.5% | 101 s | 76 s |
+| ss_cold | 2 | 66.27 dB | 66.87 dB | -0.60 dB | 101.1 dB | 32.1 dB | 8.8% | 101 s | 76 s |
+| ff_hot | 1 | 65.88 dB | 66.14 dB | -0.26 dB | 104.7 dB | 37.3 dB | 5.3% | 86 s | 72 s |
+| ff_hot | 2 | 60.97 dB | 61.10 dB | -0.13 dB | 106.6 dB | 43.6 dB | 5.2% | 83 s | 74 s |
 
-The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The nearer floor is the whole circuit's on ff_hot sample 2, where both sides read 77 dB, and the mixer transients' on the others. The mixer transients project over two IF periods, because over one their floor sat near 90 dB and that sample missed the row by 4.7 dB in the CI run before (design note "Model floor within 15 dB of a good mismatch sample"). The block CPU rose from 57 to 68 s a sample to 101 to 128 s, partly for the longer window (about 25% by the note's own runs) and partly because `make model` ran beside this CI run at the lowest priority, so these CPU times are upper bounds. The whole-circuit run is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (median 2.3 to 3.3% a corner over the 200 committed draws, from the share table of `doc/model/summary.md`), although it reaches a third on the rare draw whose direct term is small (ff_hot sample 2 above), so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 11 to 22% of the leak at 433.92 MHz (from the errors in `doc/model/band.csv`). The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude) from the block analyses alone at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
+The least floor margin is the lesser of the mixer transients' floor less the model's figure and the whole circuit's floor less the transistors' figure, and the project row `model_floor_margin` holds it at 20 dB or more. The mixer transients project over two IF periods, because over one their floor sat near 90 dB and a sample once missed the row by 4.7 dB (design note "Model floor within 15 dB of a good mismatch sample"). CPU is ngspice's own count for the block decks and for the whole-circuit run, which is the irr deck itself, with its KLU solver and relative tolerance of 1e-3. The product term share is |eRF eLO / 2| over the model's leak |eRF eLO / 2 + eMIX|. With mismatch the product term is a few percent of the leak (3.6 to 8.8% on these samples, and a median of 2.3 to 3.3% a corner over the committed draws of `doc/model/summary.md`), although it reaches a third on the rare draw whose direct term is small, so `model_agreement` mostly compares the direct term eMIX, a short transient of the followers, switches, drivers and amplifiers, with the whole circuit. Without mismatch the product term is 11 to 22% of the leak at 433.92 MHz (from the errors in `doc/model/band.csv`). The product term's own input is held by the project row `erf_abs`, |eRF| at most 0.02 (the filter's 40 dB as an error magnitude), from the held .ac alone (`mixer = 0`) at every corner: 0.0037, 0.0054 and 0.0047 at tt, ss_cold and ff_hot. The planted filter fault below takes it to 0.023 to 0.028 at every corner.
 
-`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). It last ran at commit ead8413, with 100 draws at tt and 50 at each of ss_cold and ff_hot, as many as the cores allowed beside the other work of that change. Its block analyses took 456 CPU minutes by ngspice's own count (26 for the band, 207, 129 and 95 for the draws at tt, ss_cold and ff_hot), 111 to 152 s a draw, with eight draws at a time beside two CI runs, so these are upper bounds. Against the 35 dB limit at 433.92 MHz the model gives:
+`make model` runs the block analyses alone across the band and over mismatch draws, and writes `doc/model/` (see "Running it"). It last ran at commit ead8413, before the first stage's keepers, which change every mismatch draw, so its draws are those of that netlist and were not run again here. It ran 100 draws at tt and 50 at each of ss_cold and ff_hot, as many as the cores allowed beside the other work of that change. Its block analyses took 456 CPU minutes by ngspice's own count (26 for the band, 207, 129 and 95 for the draws at tt, ss_cold and ff_hot), 111 to 152 s a draw, with eight draws at a time beside two CI runs, so these are upper bounds. Against the 35 dB limit at 433.92 MHz the model gives:
 
 | Corner | Draws | Failed | Worst | Median | Least floor margin | Product term share, median (range) |
 |---|---|---|---|---|---|---|
@@ -93,6 +111,32 @@ Before this first stage the estimate was 29.5, 27.6 and 31.3 dB, with the amplif
 
 The page `doc/linearity/README.md` gives the levels, the slope of each product and its floor. Its 28 simulations ran at commit 02c3ce3, and the page and `results.csv` were written from them at commit 990a0fc, whose circuit, benches and configuration are those of 02c3ce3. The products rise 2.55 to 3.17 dB per dB between levels (fitted 2.74 to 3.09), so an IIP3 holds for the levels used.
 
+### LNA
+
+The LNA is a noise-cancelling balun with its own configuration, `signoff/lna.toml`. A cascoded common-gate stage matches the 50 ohm antenna, and a cascoded common-source stage of about four times its gm senses the same input, so the common-gate device's channel noise cancels in the differential output. Each drain has a load resistor to VDD with a PMOS source beside it, held at 0.6 VDD by its own slow common-mode loop, and a deep n-well follower with its body on its source drives RFP or RFN. In low gain a resistor, a MIM capacitor and a switch shunt each drain, so the drains' DC does not move with the mode. Every LNA bench drives RFIN from 50 ohm through an estimate of the pad and the kit's ESD diode pair and loads the outputs with the down-converter's input, the extracted filter with a follower's gate on each output. Gain is OUTP - OUTN over half the source's open-circuit voltage, and the noise figure refers to a 50 ohm source at 290 K.
+
+![LNA S11, gain and noise figure over the band in both modes](doc/datasheet/lna_band.png)
+
+| Corner | S11, worst of band and modes | Gain, high gain, 300 / 433.92 / 930 MHz | Gain, low gain, 433.92 MHz | NF at 433.92 MHz / worst of band | Current |
+|---|---|---|---|---|---|
+| tt | -10.90 dB | 29.3 / 27.9 / 22.2 dB | 9.3 dB | 3.07 / 3.43 dB | 9.89 mA |
+| ss_cold | -10.91 dB | 30.3 / 28.7 / 22.8 dB | 10.6 dB | 2.29 / 2.55 dB | 9.70 mA |
+| ff_hot | -10.61 dB | 28.0 / 26.7 / 21.4 dB | 8.3 dB | 3.79 / 4.23 dB | 9.99 mA |
+
+The figures are those of the CI run above (the `lna` configuration), and the plot is drawn from the same run by `make datasheet`. The current row is judged at tt alone. The drains' poles sit below 1 GHz, so the gain falls by 5.6 dB from 433.92 to 930 MHz, and the noise figure is worst at the band's top, where the followers' noise and the common-gate residue weigh more.
+
+### Receiver
+
+The receiver_noise bench combines the noise bench's two runs with the LNA in front, referred to the 50 ohm antenna source at the corner's temperature, so it is an estimate as the down-converter's is (design note "Receiver noise estimate").
+
+| Corner | Receiver NF, LO 433.92 MHz | LO 915 MHz | LNA alone, in place | LNA gain, 433.92 MHz | LNA's share of the excess noise |
+|---|---|---|---|---|---|
+| tt | 5.68 dB | 8.71 dB | 3.00 dB | 27.8 dB | 37% |
+| ss_cold | 4.63 dB | 6.97 dB | 2.70 dB | 28.6 dB | 45% |
+| ff_hot | 7.16 dB | 11.06 dB | 3.28 dB | 26.7 dB | 27% |
+
+The row judges the LO at 433.92 MHz. With the LO at 915 MHz the LNA gives 5.4 dB less gain and the estimate rises to 8.7 dB at tt, which no row judges. The whole chain's image rejection at tt, without mismatch, is 68.8 dB from a -50 dBm tone, against 70.5 dB for the down-converter alone. With the LO at 300 MHz a tone at 904 MHz reaches the wanted IF 39.1 dB below the wanted tone at 304 MHz, against 34.1 dB on the down-converter alone and a goal of 60 dB (`make harmonic`, design note "Third-harmonic response of the receiver"); that goal stands in `signoff/pending`.
+
 ### Drawn cells
 
 | Cell | Area | DRC (KLayout, Magic) | LVS | Own row | Wiring extracted | Estimate it replaced |
@@ -100,7 +144,7 @@ The page `doc/linearity/README.md` gives the levels, the slope of each product a
 | ppf | 202,500 um2 | clean | match | wrong-sequence rejection, 300 to 930 MHz: 46.7 dB worst (tt), at least 40 dB | 2526 fF | 710 fF of bottom-plate and wire loads |
 | mixer_core | 1,104 um2 | clean | match | I/Q spread of the path on-resistance: 0.045% worst (tt), at most 0.25% | 323 fF | none inside the cell (the 280 fF between cells stays in the top cell) |
 
-The filter's extracted wiring includes about 1.48 pF that Magic counts across the MIM capacitors (metal 4 over metal 3), equal on every phase, which lowers each pole by about 4%. Three planted faults, in four fault entries, are caught in the same run. The layout fault (one filter output routed long, about 23 fF more on R0) keeps LVS clean, and the filter's own row falls to 38.6 dB at tt. One filter resistor given the next stage's length in both the schematic and the layout script takes the same row to 30.7 dB, and in the whole down-converter it takes the model's RF error `erf_abs` to 0.028 at ss_cold and 0.023 or more at every corner, over its 0.02 (design note "Floor and model rows"). The CMFB's sense-pole capacitors tied to VSS in place of the outputs take the phase margin to 23.0 degrees (design note "Planted circuit faults"). The layouts are pictured in `doc/layout_ppf.png` and `doc/layout_mixer_core.png` (`make pictures`).
+The filter's extracted wiring includes about 1.48 pF that Magic counts across the MIM capacitors (metal 4 over metal 3), equal on every phase, which lowers each pole by about 4%. Four planted faults, in five fault entries, are caught in the same run. The LNA's common-source load given the common-gate load's unit count (8 units in place of 24) takes its amplitude balance to -3.71 dB at ff_hot in high gain, and outside its 0.5 dB at every corner in both modes. The layout fault (one filter output routed long, about 23 fF more on R0) keeps LVS clean, and the filter's own row falls to 38.6 dB at tt. One filter resistor given the next stage's length in both the schematic and the layout script takes the same row to 30.7 dB, and in the whole down-converter it takes the model's RF error `erf_abs` to 0.028 at ss_cold and 0.023 or more at every corner, over its 0.02 (design note "Floor and model rows"). The CMFB's sense-pole capacitors tied to VSS in place of the outputs take the phase margin to 23.0 degrees (design note "Planted circuit faults"). The layouts are pictured in `doc/layout_ppf.png` and `doc/layout_mixer_core.png` (`make pictures`).
 
 ### Crossed corners
 
@@ -227,4 +271,11 @@ The irr bench prints the floor of its own projection, taken from the empty frequ
 
 ## Open items
 
-What is not built or not met yet stands in `signoff/pending`, which CI prints at the end of every run. The stretch noise row missed its limit after three recorded attempts and eight more with the new first stage, and stays there with the kept design's figures and the best recorded attempt, which took more current than the budget allows. The project's own noise budget (24 dB at tt, 25 dB at every corner) gates CI. The design notes in `doc/notes/` record each design failure with its cause and fix, and `doc/design_review.rst` holds the review findings with the runs that cover them. The datasheet is `doc/datasheet.md`, generated by `make datasheet` from the CI run above, the runs it names, `doc/model/` and `doc/linearity/`.
+What is not built or not met yet stands in `signoff/pending`, which CI prints at the end of every run:
+
+- The LNA's noise figure, 3.43 dB at tt and 4.23 dB at ff_hot against 3 and 3.5 dB, after twenty-seven recorded attempts within its 10 mA and its S11 row (design note "LNA noise figure above its rows").
+- The LNA's gain at ff_hot, 1.2 dB under what the receiver's 7.5 dB was budgeted to need there, a stretch row. The receiver row itself holds at ff_hot.
+- The down-converter's stretch noise row (20 dB), missed after three recorded attempts and eight more with the new first stage; the project's own budget (24 dB at tt, 25 dB at every corner) gates CI.
+- The receiver's third-harmonic response, 39.1 dB against a goal of 60 dB, which no row gates.
+
+The LNA's common-mode loops are opened for the stability bench at test sources inside the cell (a 0 V source and a 0 A source on each loop), which must leave the cell before it is drawn. The design notes in `doc/notes/` record each design failure with its cause and fix, and `doc/design_review.rst` holds the review findings with the runs that cover them. The datasheet is `doc/datasheet.md`, generated by `make datasheet` from the CI run above, the runs it names, `doc/model/` and `doc/linearity/`.
