@@ -1083,8 +1083,8 @@ def plot_lna(curves, rows, path):
     plt.close(figure)
 
 
-def printed_at(run, bench, folder, names):
-    path = run.folder / "spec" / bench / folder / "run.log"
+def printed_at(run, bench, folder, names, log="run.log"):
+    path = run.folder / "spec" / bench / folder / log
     printed = read_printed(path)
     missing = [name for name in names if name not in printed]
     if missing:
@@ -1148,7 +1148,7 @@ def receiver_section(run, harmonic_run, config):
     text += f"\n\nFrom run {run.label}."
     irr_values = [value for value in run.values if value.row == "receiver_irr"]
     if irr_values:
-        printed = printed_at(run, "receiver_irr", irr_values[0].folder, ["irr_db", "floor_margin_db"])
+        printed = printed_at(run, "receiver_irr", irr_values[0].folder, ["irr_db", "floor_margin_db"], "post.log")
         text += (f" The chain's image rejection at tt is {printed['irr_db']:.1f} dB, {printed['floor_margin_db']:.1f} dB "
                  "below the floor of its own projection.")
     if not harmonic_run.ran:
@@ -1156,7 +1156,7 @@ def receiver_section(run, harmonic_run, config):
     folders = sorted((harmonic_run.folder / "spec" / "receiver_h3").iterdir())
     if not folders:
         raise InputError(f"{harmonic_run.folder}/spec/receiver_h3: no runs")
-    printed = printed_at(harmonic_run, "receiver_h3", folders[0].name, ["h3_db", "h3_floor_margin_db"])
+    printed = printed_at(harmonic_run, "receiver_h3", folders[0].name, ["h3_db", "h3_floor_margin_db"], "post.log")
     text += (f" With the LO at 300 MHz a tone at 904 MHz reaches +4 MHz {printed['h3_db']:.1f} dB below the wanted tone "
              f"at 304 MHz (run {harmonic_run.label}, {folders[0].name}, its floor {printed['h3_floor_margin_db']:.1f} dB "
              "further down), against a goal of 60 dB that no row gates.")
