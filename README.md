@@ -152,22 +152,27 @@ Each block's shortest bench was run once, outside CI, at twelve crossings of pro
 
 ### CPU time
 
-CPU minutes of each bench in the CI run above, read from the run folders by `tools/run_minutes.py` as the time from each run's command file to its last file. Each run is one single-threaded ngspice process, or for the model bench its decks one after another. The whole of `.ci/run` took 18.4 minutes of wall time on the machine's 8 cores and 116 CPU minutes in the benches, so a machine with two cores needs about 60 minutes. `make model` ran beside it at the lowest priority (`nice -n 19`, four draws at a time), so these times are upper bounds for this machine. The whole-circuit transients of irr, psrr and conversion run with the KLU solver and a relative tolerance of 1e-3, and psrr and conversion with a 40 ps ceiling on the step (design note "Cheaper whole-circuit transients"). The machine of the run at 538ac3b was about 1.7 times slower, by the model's unchanged block analyses then, so there the whole would need near 200 CPU minutes.
+CPU minutes of each bench, read from the run folders by `tools/run_minutes.py` as the time from each run's command file to its last file. Each run is one single-threaded ngspice process, or for the model bench its decks one after another. They come from a second `.ci/run` on a clean clone of the same commit, 040c4f2, in a fresh Python environment with an empty HOME and `CORES=2`, so that two runs shared the machine at a time, as on a two-core machine. It gave the same figures as the run above, to every digit, and took 54 minutes of wall time. The datasheet's simulations started beside its last twelve minutes at the lowest priority, so the model and conversion times are upper bounds. The run above, with eight runs at a time on the machine's eight cores, took 19 minutes of wall time, and its run folders add up to 117.1 CPU minutes, because eight runs at once slow each other. The whole-circuit transients of irr, psrr and conversion run with the KLU solver and a relative tolerance of 1e-3, psrr and conversion with a 40 ps ceiling on the step, and conversion with a truncation tolerance of 14 (design note "Cheaper whole-circuit transients").
 
-| Bench | Runs | CPU minutes, ead8413 | 16b4da9 | Extracted core, merged fingers (538ac3b) | Extracted core with separate fingers (70541d7) | First cut on the schematic |
-|---|---|---|---|---|---|---|
-| irr | 31 | 53.3 | 59.5 | 159.6 | 334.1 | 100.3 |
-| model | 9 | 28.9 | 21.4 | 43.1 (6 runs) | | |
-| psrr | 15 | 19.6 | 24.1 | 86.4 | 178.3 | 40.7 |
-| conversion | 12 | 12.4 | 15.0 | 42.2 | 94.1 | 23.1 |
-| current | 1 | 0.8 | 0.9 | 1.4 | 2.9 | 0.7 |
-| stability | 6 | 0.6 | 0.4 | 0.6 | 1.0 | 0.2 |
-| startup | 6 | 0.4 | 0.5 | 0.7 | 1.4 | 0.4 |
-| lo_drive | 3 | 0.1 | 0.1 | 0.1 | 0.2 | |
-| noise | 3 | 0.1 | under 0.1 | 0.1 | 0.1 | under 0.1 |
-| all | 86 | 116.2 | 122.0 | 334.0 | 612.1 | 165.5 |
+| Bench | Runs | CPU minutes, 040c4f2, two at a time | ead8413, eight at a time | 16b4da9 |
+|---|---|---|---|---|
+| irr | 31 | 47.5 | 53.3 | 59.5 |
+| psrr | 15 | 19.6 | 19.6 | 24.1 |
+| model | 9 | 19.6 | 28.9 | 21.4 |
+| conversion | 12 | 11.1 | 12.4 | 15.0 |
+| receiver_irr | 1 | 2.4 | | |
+| receiver_noise | 3 | 0.2 | | |
+| current | 1 | 0.7 | 0.8 | 0.9 |
+| stability | 6 | 0.5 | 0.6 | 0.4 |
+| startup | 6 | 0.4 | 0.4 | 0.5 |
+| lo_drive | 3 | 0.1 | 0.1 | 0.1 |
+| noise | 3 | under 0.1 | 0.1 | under 0.1 |
+| the six LNA benches (`signoff/lna.toml`) | 19 | 0.4 | | |
+| rejection (`signoff/ppf.toml`) | 3 | 0.1 | | |
+| ron (`signoff/mixer_core.toml`) | 3 | 0.2 | | |
+| all | 115 | 102.7 | 116.2 | 122.0 |
 
-The model bench grew by its longer eMIX window. The two fault entries of `signoff/arnquad.toml` took 119 s of wall time and those of `signoff/ppf.toml` 4 s, and the two drawn cells' configurations under a minute together. `make linearity` (28 runs, about 30 CPU minutes) and `make model` (456 CPU minutes at commit ead8413, beside other runs) run outside CI.
+The model bench fell from 28.9 to 19.6 CPU minutes because its `erf_abs` row now runs the held .ac alone, where it ran every block analysis at three corners. The receiver's third-harmonic response (`make harmonic`, two whole-chain transients, about 2 CPU minutes) runs outside CI to keep this margin. The fault entries rerun their rows at every corner: those of `signoff/arnquad.toml` took 14 s of wall time in the run above, `signoff/lna.toml`'s 4 s and `signoff/ppf.toml`'s a few seconds. `make linearity` (28 runs, about 30 CPU minutes) and `make model` (456 CPU minutes at commit ead8413, beside other runs) run outside CI.
 
 ## Running it
 
