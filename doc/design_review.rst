@@ -380,7 +380,8 @@ signed-off design and on the LNA are covered as follows:
        switch deck, at its tolerance of 1e-6, runs with a junction gmin of 1e-9 S (design note
        "Operating point found only by the transient fallback at -40 C").
      - Every run of CI rendered with a lone ``op`` in place of each transient, 26 of 77 falling back
-       before and none after. ``startup`` both runs at every corner at -40 and 85 C, none stuck, 6.35 us
+       before and none after; no run folder of the CI run at commit 040c4f2 says "Transient op
+       started". ``startup`` both runs at every corner at -40 and 85 C, none stuck, 6.35 us
        at worst
    * - 29
      - CI fails on a machine without matplotlib (fourth round, finding 27)
@@ -390,8 +391,9 @@ signed-off design and on the LNA are covered as follows:
      - high
      - ``.ci/run`` installs matplotlib beside pytest and NumPy, every package that a test, bench or
        generator imports.
-     - ``.ci/run`` on a clean clone in a fresh virtual environment with an empty HOME, on a machine
-       whose own Python has no matplotlib
+     - ``.ci/run`` on a clean clone of commit 040c4f2 in a fresh virtual environment with an empty
+       HOME, on a machine whose own Python has no matplotlib: 97 tests passed, and every configuration
+       was judged
    * - 30
      - LNA load resistors that carry the DC leave no headroom (third round, finding 23)
      - At 1.62 V a gain of about 16 a side drops about 1.07 V across each load, so the drains sit
