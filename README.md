@@ -56,7 +56,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of com
 | LNA power-up settling (project) | at most 10 us | 3.51 us | ss_cold | lna_startup | LNA | 6.5 us | met |
 | LNA supply current, the larger mode (project) | at most 10 mA | 9.89 mA | tt | lna_step | LNA | 0.11 mA | met |
 
-The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure: a truncation tolerance of 14 once took one sample's floor from 99.4 to 73.8 dB and was dropped (design note "Cheaper whole-circuit transients"). With the core extracted the typical rejection reads 70.5 dB. The datasheet's run of the schematics at commit 7f9ecf5, which is not a sign-off, read 94.1 dB there, 8.0 dB below its own floor, so on the schematic it is no more than a lower bound and the project's floor row would miss. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figures are estimates from .noise runs, because ngspice has no periodic noise analysis. The down-converter meets the project's budget of 24 dB at tt and 25 dB at every corner, and missed its stretch limit after three recorded attempts and eight more (design note "Amplifier noise at 4 MHz").
+The typical image rejection is a lower bound, although it sits far below the floor of its own projection, because a numerical error that is coherent with the IF tone would not show in the empty bins that set the floor. Two project rows hold every irr run at least 10 dB below its floor, and one holds the model bench's floors 20 dB away, so a cheaper transient cannot pass on a numerical figure: a truncation tolerance of 14 once took one sample's floor from 99.4 to 73.8 dB and was dropped (design note "Cheaper whole-circuit transients"). With the core extracted the typical rejection reads 70.5 dB. The datasheet's run of the schematics at commit b963065, which is not a sign-off, read 93.0 dB there, 8.1 dB below its own floor, so on the schematic it is no more than a lower bound and the project's floor row would miss. The extracted switch core adds couplings of 1 to 8 fF from each LO phase and RF node into the amplifier inputs, which the schematic does not hold, and the model sees the same drop in its direct term. The noise figures are estimates from .noise runs, because ngspice has no periodic noise analysis. The down-converter meets the project's budget of 24 dB at tt and 25 dB at every corner, and missed its stretch limit after three recorded attempts and eight more (design note "Amplifier noise at 4 MHz").
 
 The receiver, the LNA in front of the down-converter, meets its 7.5 dB at every corner and the 6 dB goal at tt. The LNA itself misses its own noise rows: 3.43 dB at tt against 3 dB, worst at the band's top, after twenty-seven recorded attempts (design note "LNA noise figure above its rows"). Within the LNA's 10 mA and its S11 row no attempt reached 3 dB. The best, with the common-source stage at 7.8 mA, gave 3.07 dB for 11.7 mA. Both rows stand in `signoff/pending`. The LNA's balance and current rows hold with little margin (0.04 dB, 0.06 degrees and 0.11 mA).
 
