@@ -1373,10 +1373,14 @@ def write_datasheet(arguments, argv):
         if run.ran:
             run.command = sim_command(run, configs["arnquad"])
         band_runs.append(run)
-    harmonic_run = load_run(next(letters), "receiver's third-harmonic response at tt", arguments.harmonic,
-                            default_command(arguments.harmonic), False)
-    if harmonic_run.ran:
-        harmonic_run.command = COMMANDS["harmonic"]
+    # No row names the harmonic bench, so its values.csv holds no figure and its post log is read instead
+    harmonic_run = Run(next(letters), "receiver's third-harmonic response at tt", Path(arguments.harmonic), COMMANDS["harmonic"])
+    if (harmonic_run.folder / "spec" / "receiver_h3").is_dir():
+        print(f"run {harmonic_run.label}: reading {harmonic_run.folder}")
+        harmonic_run.values = []
+        harmonic_run.record = read_record(harmonic_run.folder)
+    else:
+        print(f"run {harmonic_run.label}: {harmonic_run.folder} is missing, shown as not run")
     lo_run = load_run(next(letters), "LO drive at 915 MHz, for the LO pins' load", arguments.lo,
                       default_command(arguments.lo), False, configs["arnquad"])
     if lo_run.ran:
