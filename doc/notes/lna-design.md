@@ -2,8 +2,8 @@
 
 The LNA is a noise-cancelling balun. A cascoded common-gate stage matches the 50 ohm antenna and drives DP, and a cascoded common-source stage, AC-coupled from the same input node X, drives DN in antiphase. Each drain has a load resistor to VDD and a PMOS source beside it, held by its own common-mode loop at VREF = 0.6 VDD, and a deep n-well source follower with its body on its source drives OUTP or OUTN. In low gain a resistor, a MIM capacitor and an NMOS switch to VSS in series shunt each drain. The sizes and the reason for each stand beside the devices in `schematic/lna.sch`. This note covers the choices that span several devices.
 
-
 The sheet connects every device by net labels, with no drawn wires. Its first version was written by a script that is not kept, and it has been edited as a source file since, so no generator goes with it. Its netlist (`make build/schematic/lna.spice`) is what every bench and the fault patch read; the sheet itself was not checked by eye.
+
 ## Ratios
 
 The common-source stage runs at 5.8 mA and 85 mS, 4.2 times the common gate's 20.4 mS, rather than the three times of the first plan, because its noise sets most of the noise figure (design note "LNA noise figure above its rows"). The load ratio follows the balance, not the gm ratio: the common-source load is 24 units of 12 kohm in parallel (500 ohm) against 8 units (1.5 kohm), a ratio of 3.0, because the coupling capacitor passes 96% of X to the common-source gate, the body term adds to the common-gate gm, and the two cascodes lose differently. The low-gain shunts have their own ratio, 32 units against 8, because in low gain they swamp the parts of each load that do not scale. They are 2.85 um wide, because at 5.73 um their poly put about 60 fF on DP and 225 fF on DN in high gain.
