@@ -469,3 +469,9 @@ signed-off design and on the LNA are covered as follows:
        measured balance (design note "LNA output balance over the corners").
      - ``lna_ac`` at every corner in both modes (project rows lna_balance, -0.46 dB at its worst,
        and lna_balance_phase, 2.94 degrees at its worst, both at ss_cold)
+   * - 37
+     - Power-up figures named no settling band
+     - The band decides the row, and only the startup deck named it.
+     - low
+     - The power-up rows and the bench line name the 20 mV band and the start of timing.
+     - README, datasheet generator

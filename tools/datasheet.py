@@ -40,7 +40,8 @@ TITLES = {
     "conversion_gain_930": "Conversion gain, LO at 930 MHz",
     "if_bandwidth": "IF bandwidth, -3 dB",
     "phase_margin": "Phase margin, worst of four loops",
-    "power_up": "Power-up settling",
+    "power_up": "Power-up settling, every output within 20 mV of VCM's final value, from the start of a 1 us "
+                "supply ramp (the later of that and a start with outputs at VDD)",
     "supply_rejection": "Supply rejection at 1 MHz, worst sample",
     "supply_current": "Supply current, LO at 915 MHz",
     "noise_figure": "Noise figure, double sideband, an estimate",

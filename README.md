@@ -26,7 +26,7 @@ Every figure below comes from one whole run of `.ci/run` on a clean clone of com
 | Conversion gain, LO 930 MHz (project) | at least 6 dB | 11.6 dB | ff_hot | conversion | extracted core | 5.6 dB | met |
 | IF bandwidth, -3 dB against 2 MHz | at least 8 MHz | 12.1 MHz | ss_cold, 85 C | conversion | extracted core | 4.1 MHz | met |
 | Phase margin, worst of four loops | at least 55 deg | 68.2 deg | ff_hot, 85 C | stability | extracted core | 13.2 deg | met |
-| Power-up settling, later of ramp and outputs at VDD | at most 10 us | 6.36 us | ss_cold, 85 C | startup | extracted core | 3.6 us | met |
+| Power-up settling, every output within 20 mV of VCM's final value, from the start of a 1 us supply ramp (the later of that and a start with outputs at VDD) | at most 10 us | 6.36 us | ss_cold, 85 C | startup | extracted core | 3.6 us | met |
 | Supply rejection at 1 MHz, worst of 5 mismatch samples at every corner | at least 40 dB | 51.2 dB | ss_cold, sample 4 | psrr | extracted core | 11.2 dB | met |
 | Supply current, LO 915 MHz | at most 15 mA | 12.7 mA | tt | current | extracted core | 2.3 mA | met |
 | Model image rejection less the transistors', 2 mismatch samples at every corner | -4 to +4 dB | -0.60 dB (-0.60 to +0.21) | ss_cold, sample 2 | model | model and extracted core | 3.4 dB | met |
@@ -255,7 +255,7 @@ The benches in `benches/` are plain ngspice decks that load each block with its 
 | psrr | arnquad | Whole circuit, wanted tone and 10 mV of 1 MHz ripple on VDD, 1 us window | psrr_i_db, psrr_q_db, psrr_db (the worse) |
 | current | arnquad | Whole circuit, LO at 915 MHz, average over 100 LO periods | idd_ma |
 | stability | arnquad | Each amplifier with the mixer and followers, LO held in P0, both loops opened by double injection | each loop's margin and crossing, pm_deg, tail_margin_mv |
-| startup | arnquad | Whole circuit, LO held: 1 us supply ramp, then a run with every output started at VDD, each output timed against VCM's final value | settle_vcm_us, settle_us (the later of the two) |
+| startup | arnquad | Whole circuit, LO held: a 1 us supply ramp, then a run with the supply up and every output started at VDD, each timed from its start until every output stays within 20 mV of VCM's final value | settle_vcm_us, settle_us (the later of the two) |
 | noise | arnquad | Two .noise runs: RF side at the LO frequency, one amplifier at 4 MHz (`fif` sets the IF) | nf_dsb_db (an estimate), nf_rf_db, noise_gain, amp_input_nv (the amplifier's own noise over its noise gain), input_noise_nv (the down-converter's noise in series with the source) |
 | lo_drive | arnquad | Four drivers into the switch core and its wiring, LO at 930 MHz, switch threshold from a replica switch at the operating point | vth_sw_v, rise_ps, ontime_pct, gap_ps, lo_cin_ff, lo_power_uw |
 | model | arnquad | Block analyses of one sample (.ac and .op with the LO held, drivers, two short eMIX transients), the model, then the irr deck on the same sample | irr_model_db, irr_transistor_db, irr_floor_db, irr_delta_db, floor_margin_db, erf_abs, product_share_pct, direct_share_pct, the complex errors |

@@ -88,7 +88,7 @@ Each row is shown at every corner at which it is specified. Figure is the worst 
 | Phase margin, worst of four loops | at least 55 deg | tt | 76.2 deg (85 C) | extracted core, run A | 76.2 deg (85 C), run E |  | met |
 |  |  | ss_cold | 81.4 deg (85 C) | extracted core, run A | 81.4 deg (85 C), run E |  | met |
 |  |  | ff_hot | 68.2 deg (85 C) | extracted core, run A | 68.2 deg (85 C), run E |  | met |
-| Power-up settling | at most 10 us | tt | 5.1 us (85 C) | extracted core, run A | 5.1 us (85 C), run E |  | met |
+| Power-up settling, every output within 20 mV of VCM's final value, from the start of a 1 us supply ramp (the later of that and a start with outputs at VDD) | at most 10 us | tt | 5.1 us (85 C) | extracted core, run A | 5.1 us (85 C), run E |  | met |
 |  |  | ss_cold | 6.35 us (85 C) | extracted core, run A | 6.35 us (85 C), run E |  | met |
 |  |  | ff_hot | 4.14 us (85 C) | extracted core, run A | 4.14 us (85 C), run E |  | met |
 | Supply rejection at 1 MHz, worst sample | at least 40 dB | tt | 55.3 dB (sample 4 of 5) | extracted core, run A | 62.9 dB (sample 3 of 5), run E |  | met |
